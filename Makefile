@@ -1,4 +1,5 @@
 CELLS := input_chopper frontend_ota vga_ota pseudo_resistor range_switch demodulator lowpass bias powerup_reset reset_switch
+FRONTEND_LEAVES := input_chopper frontend_ota pseudo_resistor reset_switch
 CONFIG := signoff/verchop.toml
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SEEDS ?= 20
@@ -8,7 +9,19 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: netlist caps typ corners mc test unit signoff core model datasheet thd-long noise-long clean
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/wired/frontend.spice build/lvs/frontend.spice
+
+# Schematic runs of the front end carry the estimated wire loads; the drawn one gets its own.
+build/wired/frontend.spice: spice/frontend.spice spice/frontend_wires.spice
+	@mkdir -p build/wired
+	awk '/^\.ends frontend/{while ((getline line < "spice/frontend_wires.spice") > 0) print line} {print}' spice/frontend.spice > $@
+
+# LVS netlist of the drawn front end: its leaf cells, the arrays and the level, no wire loads.
+build/lvs/frontend.spice: $(FRONTEND_LEAVES:%=build/xschem/%.spice) spice/frontend_caps.spice spice/frontend.spice
+	@mkdir -p build/lvs
+	for cell in $(FRONTEND_LEAVES); do \
+		sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/xschem/$$cell.spice; done > $@
+	cat spice/frontend_caps.spice spice/frontend.spice >> $@
 
 # Concurrent xschem runs can exit 1 with no netlist unless undo is kept in memory.
 build/xschem/%.spice: xschem/%.sch

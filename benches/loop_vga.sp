@@ -6,18 +6,18 @@ VGA OTA loop gain in its feedback network
 .include ../spice/verchop.spice
 .include static_fixture.spice
 
-xbias ibias ife ivga vcm_fe vcm_vga supply 0 bias
-xfe inp inn feop feon ph1 ph2 0 vcm_fe ife supply 0 frontend
-xnetwork feop feon vgp vgn outp outn range 0 vcm_vga supply 0 vga_network
-xota vgp vgn otap otan outp outn vcm_vga ivga supply 0 vga_ota
+xbias ibias ife ivga vcm_fe vcm_vga prb supply 0 bias
+xfe inp inn feop feon feop feon ph1 ph2 0 vcm_fe vcm_vga ife prb supply 0 frontend
+xnetwork feop feon vgp vgn outp outn tapp tapn range 0 vcm_vga prb supply 0 vga_network
+xota vgp vgn otap otan outp outn tapp tapn vcm_vga ivga supply 0 vga_ota
 xdemod outp outn dmp dmn ph1 ph2 supply 0 demodulator
 xlowpass dmp dmn lpp lpn 0 lowpass
 cloadp lpp 0 2p
 cloadn lpn 0 2p
 
 .nodeset v(xfe.xota.stage1_p)={0.3 * vdd} v(xfe.xota.stage1_n)={0.3 * vdd} v(xfe.xota.tail)={0.33 * vdd + 0.6}
-.nodeset v(xfe.vgp)={0.33 * vdd} v(xfe.vgn)={0.33 * vdd} v(feop)={0.33 * vdd} v(feon)={0.33 * vdd}
-.nodeset v(vgp)={0.45 * vdd} v(vgn)={0.45 * vdd} v(outp)={0.45 * vdd} v(outn)={0.45 * vdd} v(otap)={0.45 * vdd} v(otan)={0.45 * vdd}
+.nodeset v(feop)={0.33 * vdd} v(feon)={0.33 * vdd}
+.nodeset v(outp)={0.45 * vdd} v(outn)={0.45 * vdd} v(otap)={0.45 * vdd} v(otan)={0.45 * vdd}
 .nodeset v(xota.xp)={0.36 * vdd} v(xota.xn)={0.36 * vdd} v(xota.tail)={0.45 * vdd + 0.5} v(xota.nbias)={0.37 * vdd} v(xota.cmfb)={0.47 * vdd}
 
 .include loop_injection.spice

@@ -9,6 +9,7 @@ C {devices/iopin.sym} -400 -360 0 0 {name=p2 lab=ife}
 C {devices/iopin.sym} -400 -340 0 0 {name=p3 lab=ivga}
 C {devices/iopin.sym} -400 -320 0 0 {name=p4 lab=vcm_fe}
 C {devices/iopin.sym} -400 -300 0 0 {name=p5 lab=vcm_vga}
+C {devices/iopin.sym} -400 -240 0 0 {name=p8 lab=prbias}
 C {devices/iopin.sym} -400 -280 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -400 -260 0 0 {name=p7 lab=vss}
 T {REFERENCE AND MIRRORS} -200 -580 0 0 0.2 0.2 {}
@@ -242,3 +243,51 @@ T {3.6 pF, divider noise rolls off at 430 kHz} 2120 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 450 0 0 {name=CF2_2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2200 420 0 0 {name=l169 sig_type=std_logic lab=vcm_vga}
 C {devices/lab_pin.sym} 2200 480 0 0 {name=l170 sig_type=std_logic lab=vss}
+T {PSEUDO-RESISTOR SINK BIAS} 1000 -580 0 0 0.2 0.2 {}
+T {Three 1/16 to 1/20 steps of one 0.42/8 unit take 0.5 uA down to 50 pA a sink.
+mult is kept to these bias diodes, whose units need no mismatch of their own.} 1000 -550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -100 0 0 {name=MR0 W=0.42 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1020 -130 0 1 {name=l901 sig_type=std_logic lab=pr1}
+C {devices/lab_pin.sym} 980 -100 0 0 {name=l902 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 1020 -70 0 1 {name=l903 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1020 -100 0 1 {name=l904 sig_type=std_logic lab=vss}
+T {1/19 of MM0, 0.5 uA} 1040 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -300 0 0 {name=MR1 W=0.42 L=8 nf=1 mult=20 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1020 -270 0 1 {name=l905 sig_type=std_logic lab=pr1}
+C {devices/lab_pin.sym} 980 -300 0 0 {name=l906 sig_type=std_logic lab=pr1}
+C {devices/lab_pin.sym} 1020 -330 0 1 {name=l907 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1020 -300 0 1 {name=l908 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -300 0 0 {name=MR2 W=0.42 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1320 -270 0 1 {name=l909 sig_type=std_logic lab=pr2}
+C {devices/lab_pin.sym} 1280 -300 0 0 {name=l910 sig_type=std_logic lab=pr1}
+C {devices/lab_pin.sym} 1320 -330 0 1 {name=l911 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1320 -300 0 1 {name=l912 sig_type=std_logic lab=vdd}
+T {26 nA} 1340 -350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -100 0 0 {name=MR3 W=0.42 L=8 nf=1 mult=16 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1320 -130 0 1 {name=l913 sig_type=std_logic lab=pr2}
+C {devices/lab_pin.sym} 1280 -100 0 0 {name=l914 sig_type=std_logic lab=pr2}
+C {devices/lab_pin.sym} 1320 -70 0 1 {name=l915 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1320 -100 0 1 {name=l916 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -100 0 0 {name=MR4 W=0.42 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1620 -130 0 1 {name=l917 sig_type=std_logic lab=pr3}
+C {devices/lab_pin.sym} 1580 -100 0 0 {name=l918 sig_type=std_logic lab=pr2}
+C {devices/lab_pin.sym} 1620 -70 0 1 {name=l919 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1620 -100 0 1 {name=l920 sig_type=std_logic lab=vss}
+T {1.6 nA} 1640 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -300 0 0 {name=MR5 W=0.42 L=8 nf=1 mult=16 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1620 -270 0 1 {name=l921 sig_type=std_logic lab=pr3}
+C {devices/lab_pin.sym} 1580 -300 0 0 {name=l922 sig_type=std_logic lab=pr3}
+C {devices/lab_pin.sym} 1620 -330 0 1 {name=l923 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1620 -300 0 1 {name=l924 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 -300 0 0 {name=MR6 W=0.42 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1920 -270 0 1 {name=l925 sig_type=std_logic lab=prbias}
+C {devices/lab_pin.sym} 1880 -300 0 0 {name=l926 sig_type=std_logic lab=pr3}
+C {devices/lab_pin.sym} 1920 -330 0 1 {name=l927 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1920 -300 0 1 {name=l928 sig_type=std_logic lab=vdd}
+T {100 pA} 1940 -350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 -100 0 0 {name=MR7 W=0.42 L=8 nf=1 mult=2 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1920 -130 0 1 {name=l929 sig_type=std_logic lab=prbias}
+C {devices/lab_pin.sym} 1880 -100 0 0 {name=l930 sig_type=std_logic lab=prbias}
+C {devices/lab_pin.sym} 1920 -70 0 1 {name=l931 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1920 -100 0 1 {name=l932 sig_type=std_logic lab=vss}
+T {50 pA in each 0.42/8 sink} 1940 -50 0 0 0.2 0.2 {}

@@ -11,6 +11,7 @@ C {devices/iopin.sym} -400 -340 0 0 {name=p4 lab=outn}
 C {devices/iopin.sym} -400 -200 0 0 {name=p9 lab=senp}
 C {devices/iopin.sym} -400 -180 0 0 {name=p10 lab=senn}
 C {devices/iopin.sym} -400 -320 0 0 {name=p5 lab=vcm}
+C {devices/iopin.sym} -400 -310 0 0 {name=p11 lab=vesc}
 C {devices/iopin.sym} -400 -300 0 0 {name=p6 lab=ib}
 C {devices/iopin.sym} -400 -280 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} -400 -260 0 0 {name=p8 lab=vss}
@@ -160,13 +161,13 @@ C {devices/lab_pin.sym} -20 800 0 0 {name=l98 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 20 770 0 0 {name=l99 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 800 0 0 {name=l100 sig_type=std_logic lab=vdd}
 T {2.5 uA for the load bias} 40 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 800 0 0 {name=R1 W=2 L=10 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 800 0 0 {name=R1 W=1.41 L=7.05 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 770 0 0 {name=l101 sig_type=std_logic lab=stage1_p}
 C {devices/lab_pin.sym} 400 830 0 0 {name=l102 sig_type=std_logic lab=zero_p}
 C {devices/lab_pin.sym} 380 800 0 0 {name=l103 sig_type=std_logic lab=vss}
 T {about 1.6 kOhm, zero near p2} 440 740 0 0 0.2 0.2 {}
 T {COMPENSATION} 360 700 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 800 800 0 0 {name=R2 W=2 L=10 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 800 0 0 {name=R2 W=1.41 L=7.05 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 770 0 0 {name=l104 sig_type=std_logic lab=stage1_n}
 C {devices/lab_pin.sym} 800 830 0 0 {name=l105 sig_type=std_logic lab=zero_n}
 C {devices/lab_pin.sym} 780 800 0 0 {name=l106 sig_type=std_logic lab=vss}
@@ -204,16 +205,18 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1000 0 0 {name=C4 model=cap_mim_m3_1 W=14
 C {devices/lab_pin.sym} 1600 970 0 0 {name=l125 sig_type=std_logic lab=senn}
 C {devices/lab_pin.sym} 1600 1030 0 0 {name=l126 sig_type=std_logic lab=cm_sense}
 T {LATCH-UP ESCAPE} 800 -400 0 0 0.3 0.3 {}
-T {With the inputs pulled to vdd through the pseudo-resistors the pair is off, the second stage is off
-and the outputs hold the inputs high. These devices then take the whole tail into the first stage
-and pull the outputs down. At the operating point they carry 0.06 percent of the tail.} 800 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 820 -200 0 0 {name=M1S W=1 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {With the inputs pulled high through the DC elements the pair is off, the second stage is off and
+the outputs hold the inputs high. These devices then take the tail into the first stage and pull the
+outputs down. Their gate sits 0.12 VDD above vcm, so at the operating point they are 0.25 V below the
+pair's Vsg and carry 0.2 percent of the tail, and on a latch-up they still get 0.3 V more overdrive
+than the pair has in normal operation (ss_cold, 1.62 V).} 800 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 820 -200 0 0 {name=M1S W=50 L=1 nf=5 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 840 -170 0 1 {name=l901 sig_type=std_logic lab=stage1_p}
-C {devices/lab_pin.sym} 800 -200 0 0 {name=l902 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 800 -200 0 0 {name=l902 sig_type=std_logic lab=vesc}
 C {devices/lab_pin.sym} 840 -230 0 1 {name=l903 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 840 -200 0 1 {name=l904 sig_type=std_logic lab=tail}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 -200 0 0 {name=M2S W=1 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 -200 0 0 {name=M2S W=50 L=1 nf=5 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -170 0 1 {name=l905 sig_type=std_logic lab=stage1_n}
-C {devices/lab_pin.sym} 1060 -200 0 0 {name=l906 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 1060 -200 0 0 {name=l906 sig_type=std_logic lab=vesc}
 C {devices/lab_pin.sym} 1100 -230 0 1 {name=l907 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1100 -200 0 1 {name=l908 sig_type=std_logic lab=tail}

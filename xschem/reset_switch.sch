@@ -24,8 +24,9 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=M2 W=0.42 L=0.35 nf=1 mult=1 
 C {devices/lab_pin.sym} 20 170 0 0 {name=l5 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l6 sig_type=std_logic lab=rstb}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l7 sig_type=std_logic lab=mid}
-C {devices/lab_pin.sym} 20 200 0 0 {name=l8 sig_type=std_logic lab=mid}
-T {takes the output swing, and its junction current goes to the clamp} 40 190 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 200 0 0 {name=l8 sig_type=std_logic lab=b}
+T {Well on b, so an output at vdd cannot forward-bias a junction into the clamp and lift vcm.
+The clamp feeds the mid junction when the output swings below vcm.} 40 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 100 0 0 {name=M3 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 70 0 0 {name=l9 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} 280 100 0 0 {name=l10 sig_type=std_logic lab=rstb}
