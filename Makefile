@@ -1,13 +1,15 @@
 CELLS := input_chopper frontend_ota vga_ota pseudo_resistor range_switch demodulator lowpass bias powerup_reset reset_switch
 FRONTEND_LEAVES := input_chopper frontend_ota pseudo_resistor reset_switch
 CONFIG := signoff/verchop.toml
+CONFIGS := signoff/verchop.toml signoff/frontend.toml
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SEEDS ?= 20
-BENCHES := chain_high chain_low startup cm_step noise ac loop_fe loop_vga
+BENCHES := chain_high chain_low startup cm_step hold rectify noise ac loop_fe loop_vga
 CORNERS := tt ss_cold ff_hot
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: netlist caps typ corners mc test unit signoff core model datasheet thd-long noise-long clean
+.PHONY: netlist caps typ corners mc test unit signoff core noise-schematic model datasheet thd-long noise-long clean
 
 netlist: $(NETLISTS) build/wired/frontend.spice build/lvs/frontend.spice
 
@@ -33,27 +35,43 @@ build/xschem/%.spice: xschem/%.sch
 caps:
 	tclsh scripts/gen_caps.tcl
 
-typ: netlist
-	signoff sim $(CONFIG) chain_high --corner tt
-	signoff sim $(CONFIG) chain_low --corner tt
+typ: netlist core
+	signoff sim $(CONFIG) chain_high --corner tt --samples 0
+	signoff sim $(CONFIG) chain_low --corner tt --samples 0
 
-corners: netlist
+corners: netlist core
 	@for bench in $(BENCHES); do for corner in $(CORNERS); do \
 		signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; done; done
 
-mc: netlist
+mc: netlist core
 	signoff sim $(CONFIG) chain_high --corner tt --samples $(SEEDS)
 
 unit:
 	tclsh tests/all.tcl
 
-signoff: netlist
-	signoff run $(CONFIG)
+signoff: netlist core
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-test: netlist
-	tclsh scripts/test.tcl $(CONFIG)
+test: netlist core
+	tclsh scripts/test.tcl $(CONFIGS)
 
-core model datasheet thd-long noise-long:
+# DRAWN FRONT END
+# Magic draws the leaf cells and the front end into build/layout; signoff extracts it.
+core: build/layout/frontend.mag build/extracted/frontend.spice
+
+build/layout/frontend.mag: layout/*.tcl
+	@mkdir -p build/layout
+	cd build/layout && $(MAGIC) $(CURDIR)/layout/frontend.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@test -s $@ || { echo "Magic wrote no front end"; exit 1; }
+
+build/extracted/frontend.spice: build/layout/frontend.mag build/lvs/frontend.spice
+	signoff extract signoff/frontend.toml frontend
+
+# Schematic noise with the estimated wire loads, beside the extracted figure of make corners.
+noise-schematic: netlist
+	@for corner in $(CORNERS); do signoff sim $(CONFIG) noise --schematic --corner $$corner || exit 1; done
+
+model datasheet thd-long noise-long:
 	@echo "make $@: not built yet; listed in signoff/pending"; exit 1
 
 clean:

@@ -20,6 +20,17 @@ meas tran fe_tail_headroom_v avg fe_headroom from=1m to=2.6m
 meas tran vga_tail_headroom_v avg vga_headroom from=1m to=2.6m
 echo "fe_tail_headroom_v = $&fe_tail_headroom_v"
 echo "vga_tail_headroom_v = $&vga_tail_headroom_v"
+
+* virtual grounds at the start and at the end
+foreach at 1u 7.8m
+  meas tran fe_vgp find v(xdut.xfe.vgp) at=$at
+  meas tran fe_vgn find v(xdut.xfe.vgn) at=$at
+  meas tran vga_vgp find v(xdut.xvga.vgp) at=$at
+  meas tran vga_vgn find v(xdut.xvga.vgn) at=$at
+  meas tran vcm_fe find v(xdut.vcm_fe) at=$at
+  meas tran vcm_vga find v(xdut.vcm_vga) at=$at
+  echo "levels at $at: fe_vgp=$&fe_vgp fe_vgn=$&fe_vgn vcm_fe=$&vcm_fe vga_vgp=$&vga_vgp vga_vgn=$&vga_vgn vcm_vga=$&vcm_vga"
+end
 linearize v(outp) v(outn) v(vdn) v(ph1)
 let vout = v(outp) - v(outn)
 wrdata chain.dat vout v(vdn) v(ph1)

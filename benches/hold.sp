@@ -58,6 +58,19 @@ foreach run 1 2
   echo "vga_dev_{$start}_v = $&vga_dev"
   echo "vga_drift_{$start}_v = $&vga_drift"
   echo "vga_offset_{$start}_v = $&vga_offset"
+  let worst = (fe_dev + vga_dev + abs(fe_dev - vga_dev)) / 2
+  set worst_dev_{$start} = "$&worst"
+  set worst_offset_{$start} = "$&vga_offset"
 end
+
+* worst of both starts
+let a = $worst_dev_op
+let b = $worst_dev_ramp
+let vg_dev = (a + b + abs(a - b)) / 2
+let a = $worst_offset_op
+let b = $worst_offset_ramp
+let offset = (a + b + abs(a - b)) / 2
+echo "vg_dev_v = $&vg_dev"
+echo "vga_offset_v = $&offset"
 .endc
 .end

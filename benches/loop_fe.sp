@@ -20,4 +20,10 @@ cloadn lpn 0 2p
 .nodeset v(xvga.xota.xp)={0.36 * vdd} v(xvga.xota.xn)={0.36 * vdd} v(xvga.xota.tail)={0.45 * vdd + 0.5} v(xvga.xota.nbias)={0.37 * vdd} v(xvga.xota.cmfb)={0.47 * vdd}
 
 .include loop_injection.spice
+
+* virtual grounds at the operating point
+.control
+setplot op1
+echo "levels: xfe_vgp=$&v(xfe.vgp) xfe_vgn=$&v(xfe.vgn) vcm_fe=$&v(vcm_fe) xvga_vgp=$&v(xvga.vgp) xvga_vgn=$&v(xvga.vgn) vcm_vga=$&v(vcm_vga)"
+.endc
 .end

@@ -21,4 +21,10 @@ cloadn lpn 0 2p
 .nodeset v(xota.xp)={0.36 * vdd} v(xota.xn)={0.36 * vdd} v(xota.tail)={0.45 * vdd + 0.5} v(xota.nbias)={0.37 * vdd} v(xota.cmfb)={0.47 * vdd}
 
 .include loop_injection.spice
+
+* virtual grounds at the operating point
+.control
+setplot op1
+echo "levels: xfe_vgp=$&v(xfe.vgp) xfe_vgn=$&v(xfe.vgn) vcm_fe=$&v(vcm_fe) vgp=$&v(vgp) vgn=$&v(vgn) vcm_vga=$&v(vcm_vga)"
+.endc
 .end

@@ -10,6 +10,7 @@ set num_threads=1
 * An explicit op first: the analysis then starts from it, where its own operating point has
 * been seen to settle in a wrong state of the front-end OTA.
 op
+echo "levels: fe_vgp=$&v(xdut.xfe.vgp) fe_vgn=$&v(xdut.xfe.vgn) vcm_fe=$&v(xdut.vcm_fe) vga_vgp=$&v(xdut.xvga.vgp) vga_vgn=$&v(xdut.xvga.vgn) vcm_vga=$&v(xdut.vcm_vga)"
 noise v(outp, outn) vd lin 1 5k 5k 1
 setplot noise1
 let en_nv = inoise_spectrum * 1e9

@@ -1,4 +1,3 @@
-set config [lindex $argv 0]
 set passed 0
 set failed 0
 
@@ -15,16 +14,22 @@ if {![regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)}
 }
 
 # SIGN-OFF
-set status [catch {exec signoff run $config >@stdout 2>@1} message]
-set verdict ""
-set report [file join build signoff [file rootname [file tail $config]] report.json]
-if {[file exists $report]} {
-    set handle [open $report]
-    regexp {"verdict"\s*:\s*"([A-Z]+)"} [read $handle] -> verdict
-    close $handle
+foreach config $argv {
+    set status [catch {exec signoff run $config >@stdout 2>@1} message]
+    set verdict ""
+    set report [file join build signoff [file rootname [file tail $config]] report.json]
+    if {[file exists $report]} {
+        set handle [open $report]
+        regexp {"verdict"\s*:\s*"([A-Z]+)"} [read $handle] -> verdict
+        close $handle
+    }
+    puts "signoff run $config: [expr {$verdict eq "" ? "no verdict" : "SIGNOFF $verdict"}]"
+    if {$verdict in {PASS OPEN} && $status == 0} { incr passed } else { incr failed }
 }
-puts "signoff run $config: [expr {$verdict eq "" ? "no verdict" : "SIGNOFF $verdict"}]"
-if {$verdict in {PASS OPEN} && $status == 0} { incr passed } else { incr failed }
+if {[llength $argv] == 0} {
+    puts "no configuration given"
+    incr failed
+}
 
 # OPEN ITEMS
 puts "\nsignoff/pending:"

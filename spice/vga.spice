@@ -9,8 +9,8 @@ xota vgp vgn outp outn outp outn tapp tapn vcm ib vdd vss vga_ota
 xcaps inp inn vgp vgn outn outp bankp bankn vss vga_caps
 xrsp bankp outn vcm range vdd vss range_switch
 xrsn bankn outp vcm range vdd vss range_switch
-* The DC elements take a quarter of the output swing from taps on the CMFB sense string, which
-* leaves their replica gates headroom at 1.62 V when cold. The tap gives the stage a DC gain of 4.
+* The DC elements take an eighth of the output swing from taps on the CMFB sense string, which
+* leaves their replica gates headroom at 1.62 V when cold. The tap gives the stage a DC gain of 8.
 xprp vgp tapn prga vcm prb vss pseudo_resistor
 xprn vgn tapp prga vcm prb vss pseudo_resistor
 

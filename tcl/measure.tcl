@@ -286,3 +286,32 @@ proc measure::plateau_average {times input output level tolerance period count s
     }
     return [window_average $times $output $window_start $end]
 }
+
+# BALANCE POINTS
+
+# The abscissa where a sampled curve crosses zero, linear between the two samples that bracket it.
+# The samples must be in rising order of x; a curve that never changes sign has no balance point.
+proc measure::zero_crossing {xs ys} {
+    if {[llength $xs] != [llength $ys]} { error "measure: x and y differ in length" }
+    if {[llength $xs] < 2} { error "measure: fewer than two points" }
+    foreach x $xs y $ys {
+        if {![string is double -strict $x] || ![string is double -strict $y]} {
+            error "measure: point $x $y is not numeric"
+        }
+    }
+    set previous_x {}
+    foreach x $xs y $ys {
+        if {$previous_x ne ""} {
+            if {$x <= $previous_x} { error "measure: x does not rise at $x" }
+            if {$y == 0.0} { return [expr {double($x)}] }
+            if {($previous_y < 0) != ($y < 0) && $previous_y != 0.0} {
+                return [expr {$previous_x + ($x - $previous_x) * $previous_y / ($previous_y - $y)}]
+            }
+        } elseif {$y == 0.0} {
+            return [expr {double($x)}]
+        }
+        set previous_x $x
+        set previous_y $y
+    }
+    error "measure: no zero crossing between $xs"
+}

@@ -18,7 +18,10 @@ proc case_margin {folder case} {
     return [measure::phase_margin $frequencies $gains]
 }
 
-foreach {figure case} {pm_high dm_high pm_low dm_low pm_cm cm_high} {
+# Pairs of figure and case come from the command line; the chain's loop benches take all three.
+set cases [expr {$argc > 0 ? $argv : {pm_high dm_high pm_low dm_low pm_cm cm_high}}]
+if {[llength $cases] % 2} { error "post_loop: figures and cases must come in pairs: $cases" }
+foreach {figure case} $cases {
     lassign [case_margin $env(SIGNOFF_DIR) $case] margin frequency
     measure::report $figure $margin %.2f
     measure::report ${figure}_unity_hz $frequency

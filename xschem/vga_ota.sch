@@ -145,26 +145,26 @@ C {devices/lab_pin.sym} 1820 470 0 0 {name=l78 sig_type=std_logic lab=outn}
 T {0.3 pF, GBW = gm1/Cc} 1800 490 0 0 0.2 0.2 {}
 T {CMFB} 0 600 0 0 0.4 0.4 {}
 T {senp and senn join outp and outn one level up, so a loop bench can break the CM loop there} 0 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 660 0 0 {name=RS11 W=0.35 L=2400 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 660 0 0 {name=RS11 W=0.35 L=2800 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 630 0 0 {name=l79 sig_type=std_logic lab=senp}
 C {devices/lab_pin.sym} 0 690 0 0 {name=l80 sig_type=std_logic lab=tapp}
 C {devices/lab_pin.sym} -20 660 0 0 {name=l81 sig_type=std_logic lab=vss}
-T {2.2 MOhm, 10x ro with the tap section} -20 710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 260 660 0 0 {name=RS12 W=0.35 L=800 model=res_high_po spiceprefix=X mult=1}
+T {2.6 MOhm, 10x ro with the tap section} -20 710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 260 660 0 0 {name=RS12 W=0.35 L=400 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 260 630 0 0 {name=l82 sig_type=std_logic lab=tapp}
 C {devices/lab_pin.sym} 260 690 0 0 {name=l83 sig_type=std_logic lab=cms}
 C {devices/lab_pin.sym} 240 660 0 0 {name=l84 sig_type=std_logic lab=vss}
-T {tap at a quarter of the swing for the DC element} 240 710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 520 660 0 0 {name=RS21 W=0.35 L=2400 model=res_high_po spiceprefix=X mult=1}
+T {tap at an eighth of the swing for the DC element} 240 710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 520 660 0 0 {name=RS21 W=0.35 L=2800 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 520 630 0 0 {name=l85 sig_type=std_logic lab=senn}
 C {devices/lab_pin.sym} 520 690 0 0 {name=l86 sig_type=std_logic lab=tapn}
 C {devices/lab_pin.sym} 500 660 0 0 {name=l87 sig_type=std_logic lab=vss}
-T {2.2 MOhm} 500 710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 780 660 0 0 {name=RS22 W=0.35 L=800 model=res_high_po spiceprefix=X mult=1}
+T {2.6 MOhm} 500 710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 780 660 0 0 {name=RS22 W=0.35 L=400 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 780 630 0 0 {name=l88 sig_type=std_logic lab=tapn}
 C {devices/lab_pin.sym} 780 690 0 0 {name=l89 sig_type=std_logic lab=cms}
 C {devices/lab_pin.sym} 760 660 0 0 {name=l90 sig_type=std_logic lab=vss}
-T {0.73 MOhm} 760 710 0 0 0.2 0.2 {}
+T {0.37 MOhm} 760 710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 660 0 0 {name=CS1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 630 0 0 {name=l91 sig_type=std_logic lab=cms}
 C {devices/lab_pin.sym} 1040 690 0 0 {name=l92 sig_type=std_logic lab=senp}
