@@ -56,20 +56,26 @@ test: netlist core
 	tclsh scripts/test.tcl $(CONFIGS)
 
 # DRAWN FRONT END
-# Magic draws the leaf cells and the front end into build/layout; signoff extracts it.
-core: build/layout/frontend.mag build/extracted/frontend.spice
+# Magic draws the leaf cells and the front end into build/layout; signoff extracts it, and the
+# chain benches take the extraction with merged fingers.
+core: build/layout/frontend.mag build/extracted/frontend.spice build/merged/frontend.spice
 
-build/layout/frontend.mag: layout/*.tcl
+build/layout/frontend.mag: layout/*.tcl spice/frontend_caps.spice
 	@mkdir -p build/layout
-	cd build/layout && $(MAGIC) $(CURDIR)/layout/frontend.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	$(MAGIC) layout/frontend.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	@test -s $@ || { echo "Magic wrote no front end"; exit 1; }
 
 build/extracted/frontend.spice: build/layout/frontend.mag build/lvs/frontend.spice
 	signoff extract signoff/frontend.toml frontend
 
+# The same netlist with each transistor's fingers as one instance, for the chain benches.
+build/merged/frontend.spice: build/extracted/frontend.spice scripts/merge_parallel.tcl
+	tclsh scripts/merge_parallel.tcl $< $@
+
 # Schematic noise with the estimated wire loads, beside the extracted figure of make corners.
 noise-schematic: netlist
-	@for corner in $(CORNERS); do signoff sim $(CONFIG) noise --schematic --corner $$corner || exit 1; done
+	@for corner in $(CORNERS); do signoff sim $(CONFIG) noise --schematic --corner $$corner \
+		-D frontend_netlist=build/wired/frontend.spice || exit 1; done
 
 model datasheet thd-long noise-long:
 	@echo "make $@: not built yet; listed in signoff/pending"; exit 1

@@ -3,10 +3,8 @@ cloadp outp 0 2p
 cloadn outn 0 2p
 
 * OPERATING POINT
-* Start at the reference levels. When cold the front end also has a DC state with its outputs at
-* vdd and its pair starved, which ngspice can land in; the startup bench shows that a supply ramp
-* reaches the intended state.
-.nodeset v(xdut.xfe.xota.stage1_p)={0.3 * vdd} v(xdut.xfe.xota.stage1_n)={0.3 * vdd} v(xdut.xfe.xota.tail)={0.33 * vdd + 0.6}
+* Start the stage outputs and the VGA OTA's inner nodes at their reference levels. The virtual
+* grounds get no nodeset: their DC elements must set them.
 .nodeset v(xdut.feop)={0.33 * vdd} v(xdut.feon)={0.33 * vdd}
 .nodeset v(xdut.vgop)={0.45 * vdd} v(xdut.vgon)={0.45 * vdd}
 .nodeset v(xdut.xvga.xota.xp)={0.36 * vdd} v(xdut.xvga.xota.xn)={0.36 * vdd} v(xdut.xvga.xota.tail)={0.45 * vdd + 0.5} v(xdut.xvga.xota.nbias)={0.37 * vdd} v(xdut.xvga.xota.cmfb)={0.47 * vdd}

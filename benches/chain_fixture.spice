@@ -14,15 +14,12 @@ run
 meas tran supply_avg avg i(vsupply) from=1m to=2.6m
 let idd_ua = -supply_avg * 1e6
 echo "idd_ua = $&idd_ua"
-let fe_headroom = v(supply) - v(xdut.xfe.xota.tail)
 let vga_headroom = v(supply) - v(xdut.xvga.xota.tail)
-meas tran fe_tail_headroom_v avg fe_headroom from=1m to=2.6m
 meas tran vga_tail_headroom_v avg vga_headroom from=1m to=2.6m
-echo "fe_tail_headroom_v = $&fe_tail_headroom_v"
 echo "vga_tail_headroom_v = $&vga_tail_headroom_v"
 
 * virtual grounds at the start and at the end
-foreach at 1u 7.8m
+foreach at 1u 7.75m
   meas tran fe_vgp find v(xdut.xfe.vgp) at=$at
   meas tran fe_vgn find v(xdut.xfe.vgn) at=$at
   meas tran vga_vgp find v(xdut.xvga.vgp) at=$at

@@ -14,7 +14,6 @@ xlowpass dmp dmn lpp lpn 0 lowpass
 cloadp lpp 0 2p
 cloadn lpn 0 2p
 
-.nodeset v(xfe.xota.stage1_p)={0.3 * vdd} v(xfe.xota.stage1_n)={0.3 * vdd} v(xfe.xota.tail)={0.33 * vdd + 0.6}
 .nodeset v(outp)={0.33 * vdd} v(outn)={0.33 * vdd} v(otap)={0.33 * vdd} v(otan)={0.33 * vdd}
 .nodeset v(vgop)={0.45 * vdd} v(vgon)={0.45 * vdd}
 .nodeset v(xvga.xota.xp)={0.36 * vdd} v(xvga.xota.xn)={0.36 * vdd} v(xvga.xota.tail)={0.45 * vdd + 0.5} v(xvga.xota.nbias)={0.37 * vdd} v(xvga.xota.cmfb)={0.47 * vdd}

@@ -15,7 +15,6 @@ xlowpass dmp dmn lpp lpn 0 lowpass
 cloadp lpp 0 2p
 cloadn lpn 0 2p
 
-.nodeset v(xfe.xota.stage1_p)={0.3 * vdd} v(xfe.xota.stage1_n)={0.3 * vdd} v(xfe.xota.tail)={0.33 * vdd + 0.6}
 .nodeset v(feop)={0.33 * vdd} v(feon)={0.33 * vdd}
 .nodeset v(outp)={0.45 * vdd} v(outn)={0.45 * vdd} v(otap)={0.45 * vdd} v(otan)={0.45 * vdd}
 .nodeset v(xota.xp)={0.36 * vdd} v(xota.xn)={0.36 * vdd} v(xota.tail)={0.45 * vdd + 0.5} v(xota.nbias)={0.37 * vdd} v(xota.cmfb)={0.47 * vdd}

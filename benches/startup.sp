@@ -1,5 +1,5 @@
 chopped chain, range high, from a supply ramp
-* supply and bridge ramp from zero over 20 us; phases and ibias run from the start
+* supply and bridge ramp from zero over ramp (20 us unless set), phases and ibias running from the start
 .param range_level={vdd} cm_shift=0 cm_step=0 supply_start=0
 .include ../spice/frontend.spice
 .include ../spice/vga.spice

@@ -113,6 +113,74 @@ Second review
      - startup_cm_ends: supply ramp at ss_cold with the bridge at both ends of its common-mode
        range. The front-end tail keeps 0.38 V to 0.41 V there, against the 0.25 V of the plan.
 
+Third review
+------------
+
+The biased DC element on the virtual grounds changed the architecture (Operating points), and the
+front end was drawn. One reviewer with the specification and the plan alone tried to break both,
+on the design before the fixes below. Runs marked extracted simulate build/extracted/frontend.spice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - A supply that ramps over 1 ms: the reset timed itself from the start of the ramp and let go
+       while the supply was still rising. From a 1 ms ramp the chain read 40.85 dB at ff_hot and
+       1.62 V, and 78.78 dB at tt.
+     - serious
+     - A supply detector in powerup_reset (a bandgap-style comparator of two pnp branches against
+       a res_high_po divider; trip 1.46 V to 1.47 V rising and 1.37 V to 1.39 V falling at tt,
+       ff 85 C and ss -40 C, from a scratch deck of the cell alone with vdd ramped over 10 ms) empties the front-end
+       timer and holds both resets while vdd is below its trip, so the delays count from the
+       trip. 79.14 dB at ff_hot and 1.62 V, 79.57 dB at tt (extracted, signoff sim startup at
+       ramp = 1 ms).
+     - rows startup_slow_ramp (every corner) and startup_slow_ramp_low_supply (ff_hot at
+       1.62 V). A scratch deck of powerup_reset alone at tt, ff and ss, with vdd resting at 0.8 V
+       for 2 ms and a dip to 1.2 V for 100 us later, kept the reset asserted at 0.8 V and through
+       the dip, and released the front end 136 us to 139 us after each recovery, the VGA 63 us
+       later.
+   * - The operating point of the chain on the extracted front end failed gmin and source
+       stepping, and ngspice's transient start left the front-end outputs at 5 mV and its virtual
+       grounds at 0.35 V. hold_vg_mismatch read 0.446 V at tt, and 6 of 20 samples failed at
+       ff_hot.
+     - serious
+     - The cause was the first cut of the supply detector, not the extraction (Design failures,
+       "Operating point lost to the supply detector"). The detector now acts on the reset output
+       through a NOR and no timer jumps at DC; the operating point converges without stepping.
+     - hold rows over 20 samples at tt and ss_cold on the extraction, and the virtual-ground
+       levels that every chain, noise, ac and loop log prints.
+   * - The rectify bench printed its shifts in mV, which the figure check took for a missing
+       prefix.
+     - minor
+     - as_printed lists fe_shift_mv and vga_shift_mv.
+     - rows rectify_fe and rectify_vga.
+   * - The element read about 1.6e10 Ohm at ff, 85 C, under the 2.5e10 Ohm that the plan asks for
+       the VGA's high-pass corner.
+     - serious
+     - The replica sinks take 25 pA each instead of 50 pA (the diode of the last mirror step is
+       four units instead of two). A scratch deck of the bias cell and two elements sharing their gate, 10 mV
+       across each, read 2.97e10 Ohm and 3.67e10 Ohm at ff, 1.98 V, 85 C (schematic).
+     - row hp_hot.
+   * - The reset switch is two pfet_01v8_lvt in series with no nfet, about 1.75 MOhm at ss_cold,
+       and passes nothing below its threshold.
+     - minor
+     - None: during reset both of its ends sit at vcm_fe (0.54 V and up), where it conducts, and
+       the front end settles within the reset at ss_cold.
+     - rows startup_high and startup_mismatch at ss_cold.
+   * - The pending list gave an old figure for cm_step_down.
+     - minor
+     - signoff/pending gives the figure of the last signoff run.
+     - signoff/pending, printed by make test.
+
+The reviewer's other cases held: the rectify bench over 20 mismatch samples stayed at or below
+4.7 mV, both common-mode steps kept their figures, the escape devices took 0.22 % to 0.36 % of the
+tail in normal operation, the chain did not latch at sf and ss when cold, and the well of the
+element's output-side device leaked 0.66 nA at most.
+
 Crossing runs
 -------------
 
@@ -154,6 +222,3 @@ Open points
   about 0.87 V at ss_cold. The rising 0.3 V step leaves it about 30 mV away. Taking the load bias
   from the tail through devices on the input gates, as in the VGA, was tried and does not fit,
   because the 0.99 V of the load-bias stack leaves those devices no headroom below the tail.
-- The power-up reset is timed by its own ramps. With a supply ramp of 1 ms it releases while the
-  supply is still rising, and a supply that rests at 0.8 V before it rises gives no reset. Neither
-  case is a bench yet.

@@ -3,7 +3,7 @@ Design failures
 
 Each entry is a failure met while building verchop, with its cause and the fix taken. Figures come
 from ``signoff sim`` runs of the benches named in each entry, on the schematic netlists with
-estimated wire loads.
+estimated wire loads, unless an entry names the extracted front end.
 
 VGA OTA latched at the operating point
 --------------------------------------
@@ -133,3 +133,109 @@ Plateau search took a zero crossing
 The chain measurement first took the last stretch of samples at each input level. The step from
 +40 uV to -40 uV passes through zero within one sample, so that lone sample was taken as the zero
 plateau and the run failed as too short. The longest stretch is taken now.
+
+Virtual grounds held a second state
+-----------------------------------
+
+Each virtual ground was held by a pseudo-resistor of four gate-source-connected pfet_01v8 in two
+floating n-wells. Its conduction rested on the wells' potentials, which only femtoamp junction
+currents set. Held unchopped for 2 s from the operating point, mismatch samples 1 and 9 at tt and
+9 and 10 at ss_cold sat with the front-end virtual grounds at 0.11 V to 0.12 V, the VGA's at 0.15 V
+to 0.17 V and the wells near 0 V, and chain_high sample 1 at tt read 78.14 dB. The simulator's gmin
+of 1e-11 S on every junction was as strong as any element there.
+
+The element is now two pfet_01v8 0.42/15 back to back, each with its n-well on its own source and
+its gate one replica Vsg below that source (xschem/pseudo_resistor.sch). Each device saturates at a
+few pA in its own direction, so the element has a defined resistance (about 3e10 Ohm at ff, 85 C)
+and no floating node. The hold bench now reads at most 0.069 V of departure over 20 samples at tt
+and ss_cold, and gmin is back at ngspice's default.
+
+DC element noise through its own gate
+-------------------------------------
+
+In the first cut each element had its own replica and sink for the virtual-ground side. The sink's
+shot noise on that gate reached the virtual ground through the element's gate capacitance, 6 nV/rtHz
+input-referred from each of the two sinks, and the noise row rose from 16.9 to 19.4 nV/rtHz at tt.
+The two elements of a stage now share that gate (prga), so its noise reaches both virtual grounds
+alike and the OTA rejects it. The noise row read 17.0 nV/rtHz at tt again.
+
+Reset switch lifted vcm_fe with the outputs at vdd
+--------------------------------------------------
+
+Without nodesets on the virtual grounds, the operating point of chain_high at tt landed with the
+front-end outputs at 1.72 V and vcm_fe at 0.88 V, and the chain read 50 dB. The output-side device
+of each reset switch had its n-well on the clamped middle node, so an output at vdd forward-biased
+its junction into the clamp and fed vcm_fe. With vcm_fe high, the start-up devices of the OTA could
+not take the tail, and the latched state held itself. That device's n-well is now on the output, and
+the operating point lands at vcm.
+
+Front end latched from its operating point at ss_cold
+-----------------------------------------------------
+
+Hold sample 1 at ss_cold still landed with the front-end virtual grounds at 1.12 V and the outputs
+at 1.62 V (a departure of 0.58 V). The pair was starved, and the start-up devices (1/4, gates on
+vcm_fe) carried 1.6 uA against 2.2 uA of loads held in triode at 17 mV. They are now 50/1 with their
+gates on vcm_vga, 0.12 VDD above vcm_fe. In normal operation that keeps them 0.25 V below the pair's
+Vsg (0.2 % of the tail, and no noise contribution among the largest), and in the latched state they
+get 0.3 V more overdrive than the pair has in normal operation. Started from the latched operating
+point with the new gates, the outputs came down to 0.60 V within 4 ms, and the hold bench now lands
+at vcm in every sample.
+
+Narrow multi-finger replica read 0.14 V low
+-------------------------------------------
+
+A replica drawn as one pfet_01v8 of W = 6.72 um and nf = 16 needed 0.33 V of Vsg at 25 pA (tt),
+where 16 separate 0.42/8 devices needed 0.47 V. The kit's models take the width corrections from the
+total W, so a narrow multi-finger device is not its fingers in parallel. The replicas are single
+fingers, repeated in the schematic and drawn as separate devices.
+
+VGA element rectified the full-scale swing at 1.62 V
+----------------------------------------------------
+
+With the VGA's elements across its outputs, the replica below each output had to follow 0.4 V of
+swing, and at tt and ss_cold it would need a gate below vss: the gate stopped near 0 V in the low
+half, the element conducted less one way, and a scratch deck of the element alone with a 0.4 V square at 5 kHz read
+a shift of about 40 mV at tt and 25 mV at ss_cold. The elements now hang from taps on the VGA's
+CMFB sense string. A tap at a quarter of the swing read 19.2 mV at ss_cold in the rectify bench,
+too close to the 20 mV row, and the tap at an eighth reads 1.5 mV there. The tap gives the VGA a
+DC gain of 8 and lowers its high-pass corner eightfold.
+
+Operating point lost to the supply detector
+-------------------------------------------
+
+With the supply detector first added to powerup_reset, the operating point of the chain failed
+gmin and source stepping on the schematic and on the extracted front end alike, and ngspice's
+transient start stopped with the reset still asserted: the front-end outputs at 5 mV, its virtual
+grounds at 0.35 V, below what the pfet-only reset switch passes, and prb at 0.11 V. Runs of the
+hold bench from there kept that state, and the extraction first took the blame for it. The
+detector emptied the front-end timer directly and the VGA timer was emptied from the front-end
+trigger, so at DC both timers jumped from vss to vdd as the detector's output crossed over, while
+the stepping swept it. The same chain with the earlier reset, or with the detector's clear device
+removed, found its operating point by gmin stepping (a scratch deck, op only, at tt). Now the
+detector also acts on the output through a NOR (n1 = NOR(trip_fe, hold)), and the VGA timer is
+emptied from rst_fe instead of the trigger, so every node of the cell has one level for a steady
+supply. The operating point of chain_high at tt converges without stepping on the schematic and
+on the extraction.
+
+Reset released on a slow supply ramp
+------------------------------------
+
+powerup_reset timed both releases from the start of the supply ramp. With the supply and the
+bridge ramped over 1 ms instead of 20 us, the front end was released while the supply was still
+rising, and signoff sim startup read 40.85 dB at ff_hot and 1.62 V and 78.78 dB at tt. A supply detector now
+holds both resets and empties the front-end timer while vdd is below 1.47 V (rising; 1.38 V
+falling), so both delays count from the trip. On the extracted front end the same runs read
+79.14 dB and 79.57 dB, and the rows startup_slow_ramp and startup_slow_ramp_low_supply keep them.
+
+Extracted front end too slow for CI
+-----------------------------------
+
+Magic extracts each finger that the kit's generators draw as a transistor of its own: 450
+MOSFETs in build/extracted/frontend.spice, which are 59 transistors once parallel fingers are
+counted as one. A 1 ms stretch of the startup deck took 53 s on it, and the first whole signoff run
+on the extraction had not finished its first eight chopped runs after nine minutes on 8 cores, so
+CI would have taken over an hour. scripts/merge_parallel.tcl now writes the same netlist with
+the fingers of each transistor as one instance (m = mult = N, so that the kit's models scale the
+mismatch as for N fingers), and signoff/verchop.toml simulates that. The operating point of
+chain_high at tt agrees with the unmerged extraction to seven digits, and the same 1 ms
+stretch takes 19 s.

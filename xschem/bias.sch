@@ -244,7 +244,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 450 0 0 {name=CF2_2 model=cap_mim_m3_1 W=
 C {devices/lab_pin.sym} 2200 420 0 0 {name=l169 sig_type=std_logic lab=vcm_vga}
 C {devices/lab_pin.sym} 2200 480 0 0 {name=l170 sig_type=std_logic lab=vss}
 T {PSEUDO-RESISTOR SINK BIAS} 1000 -580 0 0 0.2 0.2 {}
-T {Three 1/16 to 1/20 steps of one 0.42/8 unit take 0.5 uA down to 50 pA a sink.
+T {Three 1/16 to 1/20 steps of one 0.42/8 unit take 0.5 uA down to 25 pA a sink.
 mult is kept to these bias diodes, whose units need no mismatch of their own.} 1000 -550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -100 0 0 {name=MR0 W=0.42 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1020 -130 0 1 {name=l901 sig_type=std_logic lab=pr1}
@@ -285,9 +285,9 @@ C {devices/lab_pin.sym} 1880 -300 0 0 {name=l926 sig_type=std_logic lab=pr3}
 C {devices/lab_pin.sym} 1920 -330 0 1 {name=l927 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1920 -300 0 1 {name=l928 sig_type=std_logic lab=vdd}
 T {100 pA} 1940 -350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 -100 0 0 {name=MR7 W=0.42 L=8 nf=1 mult=2 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 -100 0 0 {name=MR7 W=0.42 L=8 nf=1 mult=4 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1920 -130 0 1 {name=l929 sig_type=std_logic lab=prbias}
 C {devices/lab_pin.sym} 1880 -100 0 0 {name=l930 sig_type=std_logic lab=prbias}
 C {devices/lab_pin.sym} 1920 -70 0 1 {name=l931 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1920 -100 0 1 {name=l932 sig_type=std_logic lab=vss}
-T {50 pA in each 0.42/8 sink} 1940 -50 0 0 0.2 0.2 {}
+T {25 pA in each 0.42/8 sink, 3e10 Ohm an element at ff_hot} 1940 -50 0 0 0.2 0.2 {}

@@ -114,7 +114,7 @@ C {devices/lab_pin.sym} 20 720 0 1 {name=l73 sig_type=std_logic lab=ga}
 C {devices/lab_pin.sym} -20 750 0 0 {name=l74 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 20 780 0 1 {name=l75 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 750 0 1 {name=l76 sig_type=std_logic lab=vss}
-T {tens of pA from the bias cell} 40 800 0 0 0.2 0.2 {}
+T {25 pA from the bias cell} 40 800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 750 0 0 {name=MSB W=0.42 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 420 720 0 1 {name=l77 sig_type=std_logic lab=gb}
 C {devices/lab_pin.sym} 380 750 0 0 {name=l78 sig_type=std_logic lab=nbias}
