@@ -128,31 +128,33 @@ on the design before the fixes below. Runs marked extracted simulate build/extra
      - Severity
      - Fix
      - Covered by
-   * - A supply that ramps over 1 ms: the reset timed itself from the start of the ramp and let go
-       while the supply was still rising. From a 1 ms ramp the chain read 40.85 dB at ff_hot and
-       1.62 V, and 78.78 dB at tt.
+   * - A supply that ramps over 1 ms: the reset times itself from the start of the ramp and lets
+       go while the supply is still rising. From a 1 ms ramp the chain reads 41.62 dB at ff_hot and
+       1.62 V, 48.62 dB at ff_hot, 71.19 dB at tt and 79.55 dB at ss_cold (extracted front end,
+       signoff run).
      - serious
-     - A supply detector in powerup_reset (a bandgap-style comparator of two pnp branches against
-       a res_high_po divider; trip 1.46 V to 1.47 V rising and 1.37 V to 1.39 V falling at tt,
-       ff 85 C and ss -40 C, from a scratch deck of the cell alone with vdd ramped over 10 ms) empties the front-end
-       timer and holds both resets while vdd is below its trip, so the delays count from the
-       trip. 79.14 dB at ff_hot and 1.62 V, 79.57 dB at tt (extracted, signoff sim startup at
-       ramp = 1 ms).
+     - Not fixed. A supply detector in powerup_reset (a bandgap-style comparator of two pnp
+       branches against a res_high_po divider; trip 1.46 V to 1.47 V rising and 1.37 V to 1.39 V
+       falling at tt, ff 85 C and ss -40 C, from a scratch deck of the cell alone) that held both
+       resets below its trip read 79.14 dB at ff_hot and 1.62 V and 79.57 dB at tt on the
+       extracted front end. A scratch deck of that cell alone, with vdd resting at 0.8 V for 2 ms
+       and a dip to 1.2 V for 100 us later, kept the reset asserted through both. But in each of
+       three versions the chain's operating point failed in ngspice at ss_cold and ff_hot (Design
+       failures, "Operating point lost to the supply detector"), so the reset is the earlier one.
      - rows startup_slow_ramp (every corner) and startup_slow_ramp_low_supply (ff_hot at
-       1.62 V). A scratch deck of powerup_reset alone at tt, ff and ss, with vdd resting at 0.8 V
-       for 2 ms and a dip to 1.2 V for 100 us later, kept the reset asserted at 0.8 V and through
-       the dip, and released the front end 136 us to 139 us after each recovery, the VGA 63 us
-       later.
+       1.62 V), missed and listed in signoff/pending.
    * - The operating point of the chain on the extracted front end failed gmin and source
        stepping, and ngspice's transient start left the front-end outputs at 5 mV and its virtual
        grounds at 0.35 V. hold_vg_mismatch read 0.446 V at tt, and 6 of 20 samples failed at
        ff_hot.
      - serious
-     - The cause was the first cut of the supply detector, not the extraction (Design failures,
-       "Operating point lost to the supply detector"). The detector now acts on the reset output
-       through a NOR and no timer jumps at DC; the operating point converges without stepping.
-     - hold rows over 20 samples at tt and ss_cold on the extraction, and the virtual-ground
-       levels that every chain, noise, ac and loop log prints.
+     - Partly fixed. The supply detector then in powerup_reset caused most of it and is gone
+       (Design failures). With the earlier reset the chain finds its operating point at every
+       corner, but 4 of the 20 hold samples at tt still slide from the operating point on the
+       extraction (Design failures, "Virtual grounds left their level from the operating point on
+       the extraction"); from the supply ramp all hold.
+     - rows hold_vg_mismatch and hold_offset_mismatch, missed and listed in signoff/pending; the
+       virtual-ground levels that every chain, noise, ac and loop log prints.
    * - The rectify bench printed its shifts in mV, which the figure check took for a missing
        prefix.
      - minor
@@ -185,24 +187,36 @@ Crossing runs
 -------------
 
 Outside CI, chain_high, chain_low, startup, ac, loop_fe, loop_vga and noise were run once at the
-crossings, on the design of the signoff run in the README. Two extra corners put the passives
-against the transistors: ss_rclow (ss, 1.62 V, -40 C, res and cap low) and ff_rchigh (ff, 1.98 V,
-85 C, res and cap high), in a scratch configuration that adds them to the locked corners. Every
-row held at both. The closest figures were 249.8 kHz of front-end bandwidth and 273.4 kHz for the
-VGA at ff_rchigh, 61.2 deg of front-end common-mode phase margin at ss_rclow, 79.37 dB of
-high-range gain and 18.2 nV/rtHz of noise at ff_rchigh.
+crossings on the design of the signoff run in the README, with the front end extracted (merged
+fingers), 2026-12-25. Two extra corners put the passives against the transistors: ss_rclow (ss,
+1.62 V, -40 C, res and cap low) and ff_rchigh (ff, 1.98 V, 85 C, res and cap high), in a scratch
+configuration that adds them to the locked corners; the third crossing is ff_hot at 1.62 V
+(``signoff sim ... --corner ff_hot --at vdd=1.62``). Each run also took the rows' own variants at
+that corner (bridge common mode at both ends, 1.62 V, the 1 ms ramp).
 
-Fast and hot at 1.62 V (``signoff sim ... --corner ff_hot --at vdd=1.62``) first failed in
-startup, with 16 dB of gain, because the VGA started latched with its inputs and outputs near vss.
-After the fix in Design failures it reads 79.19 dB and is row startup_fast_low_supply. The other
-benches held there: 79.25 dB and 59.48 dB of chopped gain, 292 kHz and 330 kHz of stage bandwidth,
-phase margins of at least 79 deg and 19.5 nV/rtHz of noise.
+Every locked transistor row held at all three. The closest figures: 228.5 kHz of front-end bandwidth and
+274.7 kHz for the VGA at ff_rchigh; 56.5 deg of front-end common-mode phase margin at ss_rclow;
+79.25 dB of high-range gain, 59.47 dB of low-range gain, 79.05 dB from the supply ramp and
+19.6 nV/rtHz of noise at ff_hot and 1.62 V; 79.43 dB and 18.4 nV/rtHz at ff_rchigh; 79.50 dB,
+59.68 dB and 15.4 nV/rtHz at ss_rclow. The project rows startup_cm_ends and
+startup_fast_low_supply held at all three (79.05 dB at least). startup_slow_ramp missed at
+ff_rchigh (50.4 dB) and at ff_hot and 1.62 V (41.6 dB), and held at ss_rclow (79.53 dB), as it
+does at ss_cold.
 
-The same scratch configuration drew 20 mismatch samples of chain_high at ss_rclow. Two of them
-found no operating point, and ngspice's transient start left the front-end virtual grounds at
-0.87 V to 0.89 V, above the pair's input window, so they read no gain. From a supply ramp through
-the reset (startup, 20 samples at ss_rclow) every sample reads 79.47 dB to 79.51 dB, so the
-circuit starts. At ss_cold all 20 samples of chain_high find their operating point.
+Earlier, on the schematic, ff_hot at 1.62 V first failed in startup with 16 dB of gain, because
+the VGA started latched with its inputs and outputs near vss; after the fix in Design failures
+that case became row startup_fast_low_supply. On the schematic the same scratch configuration
+drew 20 mismatch samples of chain_high at ss_rclow: two found no operating point, and ngspice's
+transient start left the front-end virtual grounds at 0.87 V to 0.89 V, above the pair's input
+window, so they read no gain. From a supply ramp every sample read 79.47 dB to 79.51 dB.
+
+Hold at two values of gmin
+--------------------------
+
+The hold bench at tt (``signoff sim signoff/verchop.toml hold --corner tt --samples 0``, front end
+extracted) read a worst virtual-ground departure of 0.0051 V and a VGA output offset of 8.8 uV at
+ngspice's default gmin of 1e-12 S, and 0.0052 V and 3.3 uV at gmin = 1e-14 S (a scratch copy of
+the configuration with that option). The DC elements, not gmin, set the levels.
 
 Bridge common-mode step
 -----------------------
@@ -212,7 +226,7 @@ whole range after power-up reaches the front-end virtual grounds almost whole, a
 pseudo-resistors hold them there for seconds, or hours when cold. A rising step squeezes the tail
 at ss_cold, and a falling one leaves the pair little drain-source voltage at ff_hot. The rows
 cm_step_up and cm_step_down run the cm_step bench at every corner. The rising step is met. The
-falling step misses at ff_hot (78.03 dB). The three attempts to mend it are under "Front end
+falling step misses at ff_hot (78.03 dB on the schematic, 77.81 dB with the front end extracted). The three attempts to mend it are under "Front end
 lost gain after a falling common-mode step" in Design failures.
 
 Open points
@@ -222,3 +236,8 @@ Open points
   about 0.87 V at ss_cold. The rising 0.3 V step leaves it about 30 mV away. Taking the load bias
   from the tail through devices on the input gates, as in the VGA, was tried and does not fit,
   because the 0.99 V of the load-bias stack leaves those devices no headroom below the tail.
+- The power-up reset is timed by its own ramps, so a supply that ramps over 1 ms releases it while
+  the supply still rises (rows startup_slow_ramp and startup_slow_ramp_low_supply, pending). A
+  supply detector fixed it but cost the simulator its operating point; see Third review.
+- From the operating point, 4 of 20 mismatch samples at tt let both stages' virtual grounds slide
+  on the extracted front end (rows hold_vg_mismatch and hold_offset_mismatch, pending).

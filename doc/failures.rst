@@ -203,29 +203,47 @@ DC gain of 8 and lowers its high-pass corner eightfold.
 Operating point lost to the supply detector
 -------------------------------------------
 
-With the supply detector first added to powerup_reset, the operating point of the chain failed
-gmin and source stepping on the schematic and on the extracted front end alike, and ngspice's
-transient start stopped with the reset still asserted: the front-end outputs at 5 mV, its virtual
-grounds at 0.35 V, below what the pfet-only reset switch passes, and prb at 0.11 V. Runs of the
-hold bench from there kept that state, and the extraction first took the blame for it. The
-detector emptied the front-end timer directly and the VGA timer was emptied from the front-end
-trigger, so at DC both timers jumped from vss to vdd as the detector's output crossed over, while
-the stepping swept it. The same chain with the earlier reset, or with the detector's clear device
-removed, found its operating point by gmin stepping (a scratch deck, op only, at tt). Now the
-detector also acts on the output through a NOR (n1 = NOR(trip_fe, hold)), and the VGA timer is
-emptied from rst_fe instead of the trigger, so every node of the cell has one level for a steady
-supply. The operating point of chain_high at tt converges without stepping on the schematic and
-on the extraction.
+A supply detector was added to powerup_reset against the slow supply ramp of the next entry: a
+bandgap-style comparator of two pnp branches (one emitter against eight) on a res_high_po
+divider, with hysteresis. Each of three versions lost the chain's operating point. With the
+detector in circuit, ngspice's gmin and source stepping failed, and its transient start ran only
+its default 10 us, so the bench took a state that met no node equation: in one such start at
+ss_cold the load-bias diode of the front-end OTA carried 1.66 uA of the 2.48 uA fed into it, the
+front-end outputs sat at 4 mV and the virtual grounds at 0.51 V. Benches went on from there, and
+the hold bench kept the front-end virtual grounds at 0.22 V after 2 s at ss_cold (0.53 V from
+vcm_fe). With the earlier reset, the same decks found their operating point by gmin stepping at
+tt, ss_cold and ff_hot and in the mismatch samples tried, and in the whole signoff run only the
+explicit op of 4 of the 20 hold samples at tt fell back (the last entry). The three versions
+(op-only scratch decks of chain_high on the extracted front end, with the kit's spinit, as
+signoff runs ngspice):
+
+1. The detector emptied the front-end timer, and the VGA timer was emptied from the front-end
+   trigger. The operating point failed at tt, on the schematic and on the extraction alike.
+2. The detector also held the reset output through a NOR (n1 = NOR(trip_fe, hold)), and the VGA
+   timer was emptied from rst_fe. The operating point converged at tt without stepping, and the
+   slow ramp was met (next entry), but in the whole signoff run 53 of 113 runs fell back to the
+   transient start, among them every hold sample at ss_cold and the nominal runs at ss_cold and
+   ff_hot.
+3. As 2, with the comparator's inputs swapped and one more inverter, so that its weak output node
+   reads "supply good" when the stepping's gmin loads it. The operating point at ss_cold still
+   failed, as it did with the hysteresis removed, with either the timer clear or the NOR alone,
+   and with larger step counts and iteration limits.
+
+Only the version with both the clear and the NOR disconnected converged. The reset is back to the
+earlier one, timed from the ramp alone.
 
 Reset released on a slow supply ramp
 ------------------------------------
 
-powerup_reset timed both releases from the start of the supply ramp. With the supply and the
-bridge ramped over 1 ms instead of 20 us, the front end was released while the supply was still
-rising, and signoff sim startup read 40.85 dB at ff_hot and 1.62 V and 78.78 dB at tt. A supply detector now
-holds both resets and empties the front-end timer while vdd is below 1.47 V (rising; 1.38 V
-falling), so both delays count from the trip. On the extracted front end the same runs read
-79.14 dB and 79.57 dB, and the rows startup_slow_ramp and startup_slow_ramp_low_supply keep them.
+powerup_reset times both releases from the start of the supply ramp. With the supply and the
+bridge ramped over 1 ms instead of 20 us, the front end is released while the supply is still
+rising: the signoff run reads 41.62 dB at ff_hot and 1.62 V, 48.62 dB at ff_hot, 71.19 dB at tt
+and 79.55 dB at ss_cold (extracted front end). Version 2 of
+the supply detector in the entry above held both resets below its trip (1.46 V to 1.47 V rising,
+1.37 V to 1.39 V falling at tt, ff 85 C and ss -40 C, from a scratch deck of the cell alone) and
+read 79.14 dB and 79.57 dB on the extracted front end, but it cost the operating point of half
+the runs. The rows startup_slow_ramp and startup_slow_ramp_low_supply stay, missed, in
+signoff/pending; the three versions are the three attempts.
 
 Extracted front end too slow for CI
 -----------------------------------
@@ -239,3 +257,22 @@ the fingers of each transistor as one instance (m = mult = N, so that the kit's 
 mismatch as for N fingers), and signoff/verchop.toml simulates that. The operating point of
 chain_high at tt agrees with the unmerged extraction to seven digits, and the same 1 ms
 stretch takes 19 s.
+
+Virtual grounds left their level from the operating point on the extraction
+---------------------------------------------------------------------------
+
+With the front end extracted, hold_vg_mismatch and hold_offset_mismatch miss in 4 of the 20
+samples at tt (whole signoff run, merged fingers; 4 of 20 also with Magic's unmerged extraction,
+signoff sim hold --samples 20 on a scratch configuration). From the supply ramp every sample holds
+(departure at most 0.058 V); from the operating point the front-end and VGA virtual grounds slide
+down together, sample 9 from 0.617 V to 0.248 V and 0.212 V in 2 s, and the VGA output is driven
+apart by up to 1.44 V. On the schematic the 20 samples held within 0.069 V. In sample 9 the state
+at the start of the transient equals the state that the ramp reaches after 2 s to six digits, but
+the transient from it moves prb by 0.27 mV and prga by 1.3 mV within 10 ms (the operating point
+carries ngspice's gmin on every node, the transient does not), and from there the virtual grounds
+run away. Read from the element's circuit, it restores a virtual ground with at most the
+saturation current of its output-side device, a few pA, and in these samples that margin is gone: a millivolt on the replica
+gate decides between holding and sliding. The rows stay in signoff/pending with these figures.
+Next steps that remain: a defined level for the element's middle node, or a common-mode
+regulation of the virtual grounds, which the plan names as the other way.
+

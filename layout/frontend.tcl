@@ -3,13 +3,14 @@ set out [file join $root build layout]
 file mkdir $out
 
 # LEAF CELLS
-# A leaf is redrawn when its .mag is missing or older than its script. The OTA script finds
-# build/layout from the working directory, so every leaf is drawn from the root.
+# A leaf is redrawn when its .mag is missing or older than its script or layout/wiring.tcl. The
+# OTA script finds build/layout from the working directory, so every leaf is drawn from the root.
 cd $root
 foreach leaf {frontend_ota frontend_caps input_chopper reset_switch pseudo_resistor} {
     set script [file join $root layout $leaf.tcl]
     set mag [file join $out $leaf.mag]
-    if {![file exists $mag] || [file mtime $mag] < [file mtime $script]} {
+    set wiring [file join $root layout wiring.tcl]
+    if {![file exists $mag] || [file mtime $mag] < max([file mtime $script], [file mtime $wiring])} {
         exec magic -dnull -noconsole -rcfile $env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
             $script >@ stdout 2>@ stderr
     }
@@ -31,45 +32,7 @@ lassign [size_of reset_switch] reset_width
 file delete -force frontend.mag
 load frontend
 
-proc to_internal {value} {
-    return [expr {int(round($value * 200.0))}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [to_internal [expr {min($x1, $x2)}]] [to_internal [expr {min($y1, $y2)}]] \
-        [to_internal [expr {max($x1, $x2)}]] [to_internal [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc horizontal {layer y x1 x2 {width 0.5}} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] \
-        [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
-}
-
-proc vertical {layer x y1 y2 {width 0.4}} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] \
-        [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
-}
-
-proc via12 {x y} {
-    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via23 {x y} {
-    rect metal2 [expr {$x - 0.19}] [expr {$y - 0.14}] [expr {$x + 0.19}] [expr {$y + 0.14}]
-    rect metal3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-proc via34 {x y} {
-    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect metal4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
+source [file join $root layout wiring.tcl]
 
 # a wire drawn down from a child's pin to a lower band line, on metal3
 proc drop {x y_from y_to} {

@@ -9,8 +9,8 @@ C {devices/iopin.sym} -400 -380 0 0 {name=p2 lab=rst_vga}
 C {devices/iopin.sym} -400 -360 0 0 {name=p3 lab=vdd}
 C {devices/iopin.sym} -400 -340 0 0 {name=p4 lab=vss}
 T {Mirror ratios use repeated unit devices because wide multi-finger devices of this kit do not scale with W.} -400 -300 0 0 0.2 0.2 {}
-T {The timer runs only while the detector sees vdd above its trip (1.47 V rising, 1.38 V falling), so the delays count from there whatever the ramp.} -400 -275 0 0 0.2 0.2 {}
-T {From a steady supply the detector is released, the ramps sit at vdd and both outputs are low.} -400 -250 0 0 0.2 0.2 {}
+T {On a supply ramp every node starts at 0 V, so both ramps start low and both outputs follow vdd.} -400 -275 0 0 0.2 0.2 {}
+T {From a steady supply the ramps sit at vdd and both outputs are low.} -400 -250 0 0 0.2 0.2 {}
 T {DELAY CURRENT} -400 -200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} -300 -100 0 0 {name=RREF1 W=0.35 L=215 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -300 -130 0 0 {name=l1 sig_type=std_logic lab=vdd}
@@ -117,20 +117,20 @@ C {devices/lab_pin.sym} -320 900 0 0 {name=l76 sig_type=std_logic lab=pref}
 C {devices/lab_pin.sym} -280 930 0 0 {name=l77 sig_type=std_logic lab=ramp_vga}
 C {devices/lab_pin.sym} -280 900 0 0 {name=l78 sig_type=std_logic lab=vdd}
 T {TIMING CAPACITORS} -400 1150 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -300 1250 0 0 {name=C1 model=cap_mim_m3_1 W=42 L=42 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -300 1250 0 0 {name=C1 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -300 1220 0 0 {name=l79 sig_type=std_logic lab=ramp_fe}
 C {devices/lab_pin.sym} -300 1280 0 0 {name=l80 sig_type=std_logic lab=vss}
-T {3.5 pF, front end released 140 to 165 us after the trip at tt} -260 1190 0 0 0.2 0.2 {}
+T {2 pF, release at 96 us at tt} -260 1190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1250 0 0 {name=C2 model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 1220 0 0 {name=l81 sig_type=std_logic lab=ramp_vga}
 C {devices/lab_pin.sym} 100 1280 0 0 {name=l82 sig_type=std_logic lab=vss}
 T {1.6 pF, 63 us after the front end at tt} 140 1190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 1250 0 0 {name=MNH W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 1220 0 0 {name=l83 sig_type=std_logic lab=ramp_vga}
-C {devices/lab_pin.sym} 480 1250 0 0 {name=l84 sig_type=std_logic lab=rst_fe}
+C {devices/lab_pin.sym} 480 1250 0 0 {name=l84 sig_type=std_logic lab=trip_fe}
 C {devices/lab_pin.sym} 520 1280 0 0 {name=l85 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 520 1250 0 0 {name=l86 sig_type=std_logic lab=vss}
-T {holds the VGA ramp while the front end is in reset} 540 1190 0 0 0.2 0.2 {}
+T {holds the VGA ramp until the front end trips} 540 1190 0 0 0.2 0.2 {}
 T {FRONT-END RELEASE} -400 1500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} -300 1600 0 0 {name=MPA1 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -280 1570 0 0 {name=l87 sig_type=std_logic lab=vdd}
@@ -165,7 +165,7 @@ C {devices/lab_pin.sym} 80 1800 0 0 {name=l108 sig_type=std_logic lab=trip_fe}
 C {devices/lab_pin.sym} 120 1830 0 0 {name=l109 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 120 1800 0 0 {name=l110 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 500 1800 0 0 {name=MPI1 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 520 1770 0 0 {name=l111 sig_type=std_logic lab=ng1}
+C {devices/lab_pin.sym} 520 1770 0 0 {name=l111 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 480 1800 0 0 {name=l112 sig_type=std_logic lab=trip_fe}
 C {devices/lab_pin.sym} 520 1830 0 0 {name=l113 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 520 1800 0 0 {name=l114 sig_type=std_logic lab=vdd}
@@ -174,19 +174,6 @@ C {devices/lab_pin.sym} 920 1770 0 0 {name=l115 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 880 1800 0 0 {name=l116 sig_type=std_logic lab=trip_fe}
 C {devices/lab_pin.sym} 920 1830 0 0 {name=l117 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 920 1800 0 0 {name=l118 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 1800 0 0 {name=MPG1 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 1770 0 0 {name=l2001 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1280 1800 0 0 {name=l2002 sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} 1320 1830 0 0 {name=l2003 sig_type=std_logic lab=ng1}
-C {devices/lab_pin.sym} 1320 1800 0 0 {name=l2004 sig_type=std_logic lab=vdd}
-T {n1 = NOR(trip_fe, hold): the reset also stands while the detector holds,} 1340 1700 0 0 0.2 0.2 {}
-T {so at a steady supply the outputs follow from the detector alone} 1340 1720 0 0 0.2 0.2 {}
-T {2x wide, in series with MPI1} 1340 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 1800 0 0 {name=MNG1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1720 1770 0 0 {name=l2005 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 1680 1800 0 0 {name=l2006 sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} 1720 1830 0 0 {name=l2007 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1720 1800 0 0 {name=l2008 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} -300 2000 0 0 {name=MPO1 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -280 1970 0 0 {name=l119 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -320 2000 0 0 {name=l120 sig_type=std_logic lab=n1}
@@ -250,215 +237,3 @@ C {devices/lab_pin.sym} 120 2720 0 0 {name=l163 sig_type=std_logic lab=rst_vga}
 C {devices/lab_pin.sym} 80 2750 0 0 {name=l164 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 120 2780 0 0 {name=l165 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 120 2750 0 0 {name=l166 sig_type=std_logic lab=vss}
-T {SUPPLY DETECTOR} -400 3000 0 0 0.3 0.3 {}
-T {The branches carry equal currents where RPTAT drops the Vbe difference of one emitter and eight, a bandgap condition that the divider scales up to vdd.} -400 3030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -300 3100 0 0 {name=RHYST W=0.35 L=107 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} -300 3070 0 0 {name=l1001 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -300 3130 0 0 {name=l1002 sig_type=std_logic lab=d1}
-C {devices/lab_pin.sym} -320 3100 0 0 {name=l1003 sig_type=std_logic lab=vss}
-T {half unit, shorted above the trip for 90 mV of hysteresis} -260 3040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 3100 0 0 {name=MPHYST W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 120 3070 0 0 {name=l1004 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 80 3100 0 0 {name=l1005 sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} 120 3130 0 0 {name=l1006 sig_type=std_logic lab=d1}
-C {devices/lab_pin.sym} 120 3100 0 0 {name=l1007 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} 500 3100 0 0 {name=RTOP W=0.35 L=215 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 500 3070 0 0 {name=l1008 sig_type=std_logic lab=d1}
-C {devices/lab_pin.sym} 500 3130 0 0 {name=l1009 sig_type=std_logic lab=divider}
-C {devices/lab_pin.sym} 480 3100 0 0 {name=l1010 sig_type=std_logic lab=vss}
-T {ten units to vss lift the bandgap level at the divider to 1.47 V at vdd} -260 3240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -300 3300 0 0 {name=RDIV1 W=0.35 L=215 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} -300 3270 0 0 {name=l1011 sig_type=std_logic lab=divider}
-C {devices/lab_pin.sym} -300 3330 0 0 {name=l1012 sig_type=std_logic lab=g1}
-C {devices/lab_pin.sym} -320 3300 0 0 {name=l1013 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 100 3300 0 0 {name=RDIV2 W=0.35 L=215 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 100 3270 0 0 {name=l1014 sig_type=std_logic lab=g1}
-C {devices/lab_pin.sym} 100 3330 0 0 {name=l1015 sig_type=std_logic lab=g2}
-C {devices/lab_pin.sym} 80 3300 0 0 {name=l1016 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 500 3300 0 0 {name=RDIV3 W=0.35 L=215 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 500 3270 0 0 {name=l1017 sig_type=std_logic lab=g2}
-C {devices/lab_pin.sym} 500 3330 0 0 {name=l1018 sig_type=std_logic lab=g3}
-C {devices/lab_pin.sym} 480 3300 0 0 {name=l1019 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 900 3300 0 0 {name=RDIV4 W=0.35 L=215 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 900 3270 0 0 {name=l1020 sig_type=std_logic lab=g3}
-C {devices/lab_pin.sym} 900 3330 0 0 {name=l1021 sig_type=std_logic lab=g4}
-C {devices/lab_pin.sym} 880 3300 0 0 {name=l1022 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1300 3300 0 0 {name=RDIV5 W=0.35 L=215 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1300 3270 0 0 {name=l1023 sig_type=std_logic lab=g4}
-C {devices/lab_pin.sym} 1300 3330 0 0 {name=l1024 sig_type=std_logic lab=g5}
-C {devices/lab_pin.sym} 1280 3300 0 0 {name=l1025 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -300 3500 0 0 {name=RDIV6 W=0.35 L=215 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} -300 3470 0 0 {name=l1026 sig_type=std_logic lab=g5}
-C {devices/lab_pin.sym} -300 3530 0 0 {name=l1027 sig_type=std_logic lab=g6}
-C {devices/lab_pin.sym} -320 3500 0 0 {name=l1028 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 100 3500 0 0 {name=RDIV7 W=0.35 L=215 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 100 3470 0 0 {name=l1029 sig_type=std_logic lab=g6}
-C {devices/lab_pin.sym} 100 3530 0 0 {name=l1030 sig_type=std_logic lab=g7}
-C {devices/lab_pin.sym} 80 3500 0 0 {name=l1031 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 500 3500 0 0 {name=RDIV8 W=0.35 L=215 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 500 3470 0 0 {name=l1032 sig_type=std_logic lab=g7}
-C {devices/lab_pin.sym} 500 3530 0 0 {name=l1033 sig_type=std_logic lab=g8}
-C {devices/lab_pin.sym} 480 3500 0 0 {name=l1034 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 900 3500 0 0 {name=RDIV9 W=0.35 L=215 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 900 3470 0 0 {name=l1035 sig_type=std_logic lab=g8}
-C {devices/lab_pin.sym} 900 3530 0 0 {name=l1036 sig_type=std_logic lab=g9}
-C {devices/lab_pin.sym} 880 3500 0 0 {name=l1037 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1300 3500 0 0 {name=RDIV10 W=0.35 L=215 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1300 3470 0 0 {name=l1038 sig_type=std_logic lab=g9}
-C {devices/lab_pin.sym} 1300 3530 0 0 {name=l1039 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1280 3500 0 0 {name=l1040 sig_type=std_logic lab=vss}
-T {eight units a branch, 0.27 uA at the trip} -260 3640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -300 3700 0 0 {name=RA1 W=0.35 L=215 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} -300 3670 0 0 {name=l1041 sig_type=std_logic lab=divider}
-C {devices/lab_pin.sym} -300 3730 0 0 {name=l1042 sig_type=std_logic lab=a1}
-C {devices/lab_pin.sym} -320 3700 0 0 {name=l1043 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 100 3700 0 0 {name=RA2 W=0.35 L=215 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 100 3670 0 0 {name=l1044 sig_type=std_logic lab=a1}
-C {devices/lab_pin.sym} 100 3730 0 0 {name=l1045 sig_type=std_logic lab=a2}
-C {devices/lab_pin.sym} 80 3700 0 0 {name=l1046 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 500 3700 0 0 {name=RA3 W=0.35 L=215 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 500 3670 0 0 {name=l1047 sig_type=std_logic lab=a2}
-C {devices/lab_pin.sym} 500 3730 0 0 {name=l1048 sig_type=std_logic lab=a3}
-C {devices/lab_pin.sym} 480 3700 0 0 {name=l1049 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 900 3700 0 0 {name=RA4 W=0.35 L=215 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 900 3670 0 0 {name=l1050 sig_type=std_logic lab=a3}
-C {devices/lab_pin.sym} 900 3730 0 0 {name=l1051 sig_type=std_logic lab=a4}
-C {devices/lab_pin.sym} 880 3700 0 0 {name=l1052 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -300 3900 0 0 {name=RA5 W=0.35 L=215 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} -300 3870 0 0 {name=l1053 sig_type=std_logic lab=a4}
-C {devices/lab_pin.sym} -300 3930 0 0 {name=l1054 sig_type=std_logic lab=a5}
-C {devices/lab_pin.sym} -320 3900 0 0 {name=l1055 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 100 3900 0 0 {name=RA6 W=0.35 L=215 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 100 3870 0 0 {name=l1056 sig_type=std_logic lab=a5}
-C {devices/lab_pin.sym} 100 3930 0 0 {name=l1057 sig_type=std_logic lab=a6}
-C {devices/lab_pin.sym} 80 3900 0 0 {name=l1058 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 500 3900 0 0 {name=RA7 W=0.35 L=215 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 500 3870 0 0 {name=l1059 sig_type=std_logic lab=a6}
-C {devices/lab_pin.sym} 500 3930 0 0 {name=l1060 sig_type=std_logic lab=a7}
-C {devices/lab_pin.sym} 480 3900 0 0 {name=l1061 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 900 3900 0 0 {name=RA8 W=0.35 L=215 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 900 3870 0 0 {name=l1062 sig_type=std_logic lab=a7}
-C {devices/lab_pin.sym} 900 3930 0 0 {name=l1063 sig_type=std_logic lab=sense_a}
-C {devices/lab_pin.sym} 880 3900 0 0 {name=l1064 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -300 4100 0 0 {name=RB1 W=0.35 L=215 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} -300 4070 0 0 {name=l1065 sig_type=std_logic lab=divider}
-C {devices/lab_pin.sym} -300 4130 0 0 {name=l1066 sig_type=std_logic lab=b1}
-C {devices/lab_pin.sym} -320 4100 0 0 {name=l1067 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 100 4100 0 0 {name=RB2 W=0.35 L=215 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 100 4070 0 0 {name=l1068 sig_type=std_logic lab=b1}
-C {devices/lab_pin.sym} 100 4130 0 0 {name=l1069 sig_type=std_logic lab=b2}
-C {devices/lab_pin.sym} 80 4100 0 0 {name=l1070 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 500 4100 0 0 {name=RB3 W=0.35 L=215 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 500 4070 0 0 {name=l1071 sig_type=std_logic lab=b2}
-C {devices/lab_pin.sym} 500 4130 0 0 {name=l1072 sig_type=std_logic lab=b3}
-C {devices/lab_pin.sym} 480 4100 0 0 {name=l1073 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 900 4100 0 0 {name=RB4 W=0.35 L=215 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 900 4070 0 0 {name=l1074 sig_type=std_logic lab=b3}
-C {devices/lab_pin.sym} 900 4130 0 0 {name=l1075 sig_type=std_logic lab=b4}
-C {devices/lab_pin.sym} 880 4100 0 0 {name=l1076 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -300 4300 0 0 {name=RB5 W=0.35 L=215 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} -300 4270 0 0 {name=l1077 sig_type=std_logic lab=b4}
-C {devices/lab_pin.sym} -300 4330 0 0 {name=l1078 sig_type=std_logic lab=b5}
-C {devices/lab_pin.sym} -320 4300 0 0 {name=l1079 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 100 4300 0 0 {name=RB6 W=0.35 L=215 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 100 4270 0 0 {name=l1080 sig_type=std_logic lab=b5}
-C {devices/lab_pin.sym} 100 4330 0 0 {name=l1081 sig_type=std_logic lab=b6}
-C {devices/lab_pin.sym} 80 4300 0 0 {name=l1082 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 500 4300 0 0 {name=RB7 W=0.35 L=215 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 500 4270 0 0 {name=l1083 sig_type=std_logic lab=b6}
-C {devices/lab_pin.sym} 500 4330 0 0 {name=l1084 sig_type=std_logic lab=b7}
-C {devices/lab_pin.sym} 480 4300 0 0 {name=l1085 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 900 4300 0 0 {name=RB8 W=0.35 L=215 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 900 4270 0 0 {name=l1086 sig_type=std_logic lab=b7}
-C {devices/lab_pin.sym} 900 4330 0 0 {name=l1087 sig_type=std_logic lab=sense_b}
-C {devices/lab_pin.sym} 880 4300 0 0 {name=l1088 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -300 4500 0 0 {name=RPTAT W=0.35 L=215 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} -300 4470 0 0 {name=l1089 sig_type=std_logic lab=sense_b}
-C {devices/lab_pin.sym} -300 4530 0 0 {name=l1090 sig_type=std_logic lab=emitter_b}
-C {devices/lab_pin.sym} -320 4500 0 0 {name=l1091 sig_type=std_logic lab=vss}
-T {ln 8 VT across one unit sets the trip current} -260 4440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pnp_05v5.sym} 100 4500 0 0 {name=Q1 model=pnp_05v5_W0p68L0p68 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 120 4470 0 0 {name=l1092 sig_type=std_logic lab=sense_a}
-C {devices/lab_pin.sym} 80 4500 0 0 {name=l1093 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 120 4530 0 0 {name=l1094 sig_type=std_logic lab=vss}
-T {one emitter} 140 4440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pnp_05v5.sym} -300 4700 0 0 {name=Q2A model=pnp_05v5_W0p68L0p68 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} -280 4670 0 0 {name=l1095 sig_type=std_logic lab=emitter_b}
-C {devices/lab_pin.sym} -320 4700 0 0 {name=l1096 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} -280 4730 0 0 {name=l1097 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pnp_05v5.sym} 100 4700 0 0 {name=Q2B model=pnp_05v5_W0p68L0p68 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 120 4670 0 0 {name=l1098 sig_type=std_logic lab=emitter_b}
-C {devices/lab_pin.sym} 80 4700 0 0 {name=l1099 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 120 4730 0 0 {name=l1100 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pnp_05v5.sym} 500 4700 0 0 {name=Q2C model=pnp_05v5_W0p68L0p68 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 520 4670 0 0 {name=l1101 sig_type=std_logic lab=emitter_b}
-C {devices/lab_pin.sym} 480 4700 0 0 {name=l1102 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 520 4730 0 0 {name=l1103 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pnp_05v5.sym} 900 4700 0 0 {name=Q2D model=pnp_05v5_W0p68L0p68 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 920 4670 0 0 {name=l1104 sig_type=std_logic lab=emitter_b}
-C {devices/lab_pin.sym} 880 4700 0 0 {name=l1105 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 920 4730 0 0 {name=l1106 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pnp_05v5.sym} -300 4900 0 0 {name=Q2E model=pnp_05v5_W0p68L0p68 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} -280 4870 0 0 {name=l1107 sig_type=std_logic lab=emitter_b}
-C {devices/lab_pin.sym} -320 4900 0 0 {name=l1108 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} -280 4930 0 0 {name=l1109 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pnp_05v5.sym} 100 4900 0 0 {name=Q2F model=pnp_05v5_W0p68L0p68 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 120 4870 0 0 {name=l1110 sig_type=std_logic lab=emitter_b}
-C {devices/lab_pin.sym} 80 4900 0 0 {name=l1111 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 120 4930 0 0 {name=l1112 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pnp_05v5.sym} 500 4900 0 0 {name=Q2G model=pnp_05v5_W0p68L0p68 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 520 4870 0 0 {name=l1113 sig_type=std_logic lab=emitter_b}
-C {devices/lab_pin.sym} 480 4900 0 0 {name=l1114 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 520 4930 0 0 {name=l1115 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pnp_05v5.sym} 900 4900 0 0 {name=Q2H model=pnp_05v5_W0p68L0p68 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 920 4870 0 0 {name=l1116 sig_type=std_logic lab=emitter_b}
-C {devices/lab_pin.sym} 880 4900 0 0 {name=l1117 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 920 4930 0 0 {name=l1118 sig_type=std_logic lab=vss}
-T {eight emitters, repeated for their own mismatch draws} -260 4640 0 0 0.2 0.2 {}
-T {COMPARATOR} -400 5100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} -300 5200 0 0 {name=MTAIL W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -280 5170 0 0 {name=l1119 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} -320 5200 0 0 {name=l1120 sig_type=std_logic lab=nref}
-C {devices/lab_pin.sym} -280 5230 0 0 {name=l1121 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} -280 5200 0 0 {name=l1122 sig_type=std_logic lab=vss}
-T {one unit of nref, 0.23 uA} -260 5140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 5200 0 0 {name=MCA W=8 L=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 120 5170 0 0 {name=l1123 sig_type=std_logic lab=supply_ok}
-C {devices/lab_pin.sym} 80 5200 0 0 {name=l1124 sig_type=std_logic lab=sense_a}
-C {devices/lab_pin.sym} 120 5230 0 0 {name=l1125 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 120 5200 0 0 {name=l1126 sig_type=std_logic lab=vss}
-T {offset reaches vdd about eight times larger, so 64 um2 a side} 140 5140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 5200 0 0 {name=MCB W=8 L=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 520 5170 0 0 {name=l1127 sig_type=std_logic lab=mirror}
-C {devices/lab_pin.sym} 480 5200 0 0 {name=l1128 sig_type=std_logic lab=sense_b}
-C {devices/lab_pin.sym} 520 5230 0 0 {name=l1129 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 520 5200 0 0 {name=l1130 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 5400 0 0 {name=MLA W=4 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} -280 5370 0 0 {name=l1131 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -320 5400 0 0 {name=l1132 sig_type=std_logic lab=mirror}
-C {devices/lab_pin.sym} -280 5430 0 0 {name=l1133 sig_type=std_logic lab=supply_ok}
-C {devices/lab_pin.sym} -280 5400 0 0 {name=l1134 sig_type=std_logic lab=vdd}
-T {lvt for headroom at low vdd, long for matching} -260 5340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 5400 0 0 {name=MLB W=4 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 120 5370 0 0 {name=l1135 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 80 5400 0 0 {name=l1136 sig_type=std_logic lab=mirror}
-C {devices/lab_pin.sym} 120 5430 0 0 {name=l1137 sig_type=std_logic lab=mirror}
-C {devices/lab_pin.sym} 120 5400 0 0 {name=l1138 sig_type=std_logic lab=vdd}
-T {Below the trip, and below the supply at which the mirror conducts, supply_ok sits at the tail level, so the cell defaults to reset.} -400 5480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 5650 0 0 {name=MPHOLD W=0.42 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} -280 5620 0 0 {name=l1139 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -320 5650 0 0 {name=l1140 sig_type=std_logic lab=supply_ok}
-C {devices/lab_pin.sym} -280 5680 0 0 {name=l1141 sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} -280 5650 0 0 {name=l1142 sig_type=std_logic lab=vdd}
-T {lvt, holds the timer from 0.5 V of vdd} -260 5590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 5650 0 0 {name=MNHOLD W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 120 5620 0 0 {name=l1143 sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} 80 5650 0 0 {name=l1144 sig_type=std_logic lab=supply_ok}
-C {devices/lab_pin.sym} 120 5680 0 0 {name=l1145 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 120 5650 0 0 {name=l1146 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 500 5650 0 0 {name=MNCLR W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 520 5620 0 0 {name=l1147 sig_type=std_logic lab=ramp_fe}
-C {devices/lab_pin.sym} 480 5650 0 0 {name=l1148 sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} 520 5680 0 0 {name=l1149 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 520 5650 0 0 {name=l1150 sig_type=std_logic lab=vss}
-T {empties C1 below the trip} 540 5590 0 0 0.2 0.2 {}

@@ -34,64 +34,91 @@ The subcircuit `verchop` (spice/verchop.spice) takes its ports in this order.
 
 ## Results
 
-Figures from a `signoff run signoff/verchop.toml` of 2026-12-25, on the schematic
-netlists with estimated wire loads; nothing is extracted yet. Corners are tt (1.8 V, 27 C),
-ss_cold (1.62 V, -40 C, res and cap high) and ff_hot (1.98 V, 85 C, res and cap low). The worst
-value over the row's corners is given.
+Figures from the signoff run of 2026-12-25 (`make test`: `signoff run signoff/verchop.toml`, then
+`signoff run signoff/frontend.toml`). In every verchop bench the front end is its extracted layout
+(build/extracted/frontend.spice, with the parallel fingers of each transistor merged into one
+instance by scripts/merge_parallel.tcl); the bias, VGA, demodulator, low-pass and power-up reset
+are schematics. signoff's table calls such a row "met on the schematic", since not every cell is
+drawn. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high) and ff_hot (1.98 V,
+85 C, res and cap low). Worst is the value over the row's corners and samples nearest its limit;
+the margin is its distance to that limit, negative where missed.
 
-| Row | Limit | Worst | Where | Netlist |
-|---|---|---|---|---|
-| gain_high_typ, chopped gain, high range | 79 to 81 dB | 79.48 dB | tt | schematic |
-| gain_low_typ, chopped gain, low range | 59 to 61 dB | 59.67 dB | tt | schematic |
-| gain_high | 79 to 81 dB | 79.36 dB | ff_hot | schematic |
-| gain_low | 59 to 61 dB | 59.57 dB | ff_hot | schematic |
-| startup_high, gain from a supply ramp | 79 to 81 dB | 79.35 dB | ff_hot | schematic |
-| noise, 5 kHz, 1 kOhm bridge (.noise estimate) | at most 30 nV/rtHz | 19.6 nV/rtHz | ff_hot | schematic |
-| noise_stretch | at most 20 nV/rtHz | 19.6 nV/rtHz | ff_hot | schematic |
-| offset, mean +- 3 sigma, 20 samples | within +-15 uV | 0.18 uV | tt | schematic |
-| offset_stretch | within +-5 uV | 0.18 uV | tt | schematic |
-| pm_fe_high, pm_fe_low | at least 55 deg | 91.4, 91.2 deg | tt | schematic |
-| pm_vga_high | at least 55 deg | 90.5 deg | tt | schematic |
-| pm_vga_low | at least 55 deg | 86.3 deg | ff_hot | schematic |
-| pm_cm_fe | at least 55 deg | 65.2 deg | tt | schematic |
-| pm_cm_vga | at least 55 deg | 79.8 deg | ff_hot | schematic |
-| bw_fe, unchopped | at least 200 kHz | 292 kHz | ff_hot | schematic |
-| bw_vga, unchopped | at least 200 kHz | 332 kHz | ff_hot | schematic |
-| hp_hot, chain high-pass at 85 C | at most 250 Hz | 18.0 Hz | ff_hot | schematic |
-| supply_current | at most 600 uA | 535 uA | tt | schematic |
-| model_gain, model against transistors | within +-0.3 dB | not built | | model |
-| thd, full scale | at most -54 dB | not built | | model |
+| Row | Limit | Worst | Margin | Where | Front end |
+|---|---|---|---|---|---|
+| gain_high_typ, chopped gain, high range | 79 to 81 dB | 79.49 dB | 0.49 dB | tt | extracted |
+| gain_low_typ, chopped gain, low range | 59 to 61 dB | 59.68 dB | 0.68 dB | tt | extracted |
+| gain_high | 79 to 81 dB | 79.44 dB | 0.44 dB | ff_hot | extracted |
+| gain_low | 59 to 61 dB | 59.65 dB | 0.65 dB | ff_hot | extracted |
+| startup_high, gain from a supply ramp | 79 to 81 dB | 79.31 dB | 0.31 dB | ff_hot | extracted |
+| noise, 5 kHz, 1 kOhm bridge (.noise estimate) | at most 30 nV/rtHz | 19.78 nV/rtHz | 10.2 nV/rtHz | ff_hot | extracted |
+| noise_stretch | at most 20 nV/rtHz | 19.78 nV/rtHz | 0.22 nV/rtHz | ff_hot | extracted |
+| offset, mean +- 3 sigma, 20 samples | within +-15 uV | 0.29 uV | 14.7 uV | tt | extracted |
+| offset_stretch | within +-5 uV | 0.29 uV | 4.7 uV | tt | extracted |
+| pm_fe_high, pm_fe_low | at least 55 deg | 91.55, 91.31 deg | 36.3 deg | tt | extracted |
+| pm_vga_high | at least 55 deg | 90.5 deg | 35.5 deg | tt | extracted |
+| pm_vga_low | at least 55 deg | 86.35 deg | 31.3 deg | ff_hot | extracted |
+| pm_cm_fe | at least 55 deg | 60.41 deg | 5.4 deg | tt | extracted |
+| pm_cm_vga | at least 55 deg | 83.25 deg | 28.2 deg | ff_hot | extracted |
+| bw_fe, unchopped | at least 200 kHz | 262 kHz | 62 kHz | ff_hot | extracted |
+| bw_vga, unchopped | at least 200 kHz | 334 kHz | 134 kHz | ff_hot | extracted |
+| hp_hot, chain high-pass at 85 C | at most 250 Hz | 48.2 Hz | 202 Hz | ff_hot | extracted |
+| supply_current | at most 600 uA | 535 uA | 65 uA | tt | extracted |
+| model_gain, model against transistors | within +-0.3 dB | not built | | | model |
+| thd, full scale | at most -54 dB | not built | | | model |
+| pm_fe_drawn (signoff/frontend.toml) | at least 55 deg | 91.6 deg | 36.6 deg | tt | extracted, Magic's own netlist |
 
-The project adds rows of its own, from the same run. Three cover power-up and are met:
-startup_mismatch (five mismatch samples at tt and at ss_cold, worst 79.47 dB), startup_cm_ends
-(bridge common mode at VDD/2 +- 0.15 V at ss_cold, 79.51 dB) and startup_fast_low_supply (ff_hot
-at 1.62 V, 79.19 dB). Two step the bridge common mode across its whole range after the operating
-point. cm_step_up is met (worst 79.37 dB at ff_hot). cm_step_down is missed at ff_hot with
-78.04 dB, against 79.31 dB at tt and 79.48 dB at ss_cold, and is listed in signoff/pending. One
-chain_high run at tt takes 24 s of CPU, and the whole signoff run took about 3 minutes on 8
-cores.
+The front-end layout passes DRC and LVS in signoff/frontend.toml, whose planted layout fault (a
+missing via from the DC elements to the virtual grounds) fails LVS as it should. The noise row on
+the schematic with estimated wire loads (`make noise-schematic`, 2026-12-25) reads 16.96 nV/rtHz
+at tt, 14.28 at ss_cold and 19.64 at ff_hot; with the front end extracted it reads 17.13, 14.44
+and 19.78.
 
-The offset figure is an estimate of the residual offset from mismatch alone, on a schematic that
-has symmetric wire loads. The layout's coupling of the phases into the virtual grounds is not in it.
+The project adds rows of its own, from the same run. Met: startup_mismatch (five samples at tt
+and at ss_cold, worst 79.45 dB), startup_cm_ends (79.53 dB), startup_fast_low_supply (ff_hot at
+1.62 V, 79.05 dB), cm_step_up (79.33 dB), hold_vg and hold_offset at every corner (0.017 V and
+21 uV), rectify_fe and rectify_vga (0.76 mV and 0.46 mV against 20 mV) and gain_high_mismatch
+(20 samples, 79.45 dB). Missed, and listed in signoff/pending with what was seen: cm_step_down
+(77.81 dB at ff_hot), hold_vg_mismatch and hold_offset_mismatch (4 of 20 samples at tt slide from
+the operating point: 0.58 V and 1.23 V), startup_slow_ramp and startup_slow_ramp_low_supply (the
+reset lets go during a 1 ms supply ramp: 48.6 dB and 41.6 dB at ff_hot). doc/failures.rst and
+doc/design_review.rst give the attempts.
 
-Everything that is not met or not built yet is listed in signoff/pending, which `make test`
-prints.
+The offset figure is an estimate of the residual offset from mismatch alone; the layout's coupling
+of the phases into the virtual grounds is in the extraction, its mismatch is not.
+
+`make test` took 26 min 56 s on 8 cores (chained runs of both configurations and the unit tests).
+
+## Layout
+
+![front end](doc/frontend_layout.png)
+
+frontend (layout/frontend.tcl and layout/frontend_ota.tcl, drawn by Magic with the kit's device
+generators) is 261 um wide and about 414 um tall: 108,106 um2 by signoff's frontend.area_um2.
+From the top: the input chopper, the Cin and Cf unit arrays (common centroid inside a ring of
+dummy units), a row with the DC elements and the reset switches mirrored about the axis, and the
+OTA below it, with its cross-quad input pair, matched loads and CMFB pair, second stage, Miller
+capacitors and common-mode sense resistors. The picture is drawn from the extracted GDS by
+scripts/layout_picture.py (KLayout's Python module, $PYTHON_EXE).
 
 ## Use
 
 ```
-make typ      # main job: chain_high and chain_low at typical
-make test     # measurement tests, then signoff run on signoff/verchop.toml
+make typ      # main job: draws and extracts the front end, then chain_high and chain_low at tt
+make test     # measurement tests, then signoff run on signoff/verchop.toml and signoff/frontend.toml
 ```
 
-`make corners` runs every bench at every corner and `make mc SEEDS=20` draws the residual offset
-over fixed mismatch seeds. `make netlist` writes the leaf netlists into build/xschem, and
-`make caps` types out the capacitor arrays again. The targets core, model, datasheet, thd-long and
-noise-long are not built yet and say so.
+`make core` draws the front end with Magic in batch (the kit's magicrc) into build/layout, runs
+`signoff extract`, and writes the merged-finger netlist that the chain benches simulate.
+`make corners` runs every bench at every corner, `make mc SEEDS=20` draws the residual offset over
+fixed mismatch seeds, and `make noise-schematic` gives the noise row on the schematic with the
+estimated wire loads. `make netlist` writes the leaf netlists into build/xschem, and `make caps`
+types out the capacitor arrays again. The targets model, datasheet, thd-long and noise-long are
+not built yet and say so.
 
 The project needs these tools on the path: `signoff` (the sign-off command; only a run whose last
-line is SIGNOFF PASS is signed off), ngspice, xschem with the SKY130A kit under `$PDK_ROOT`,
-tclsh with tcllib, and make. `.ci/run` installs the Debian packages and runs `make test`.
+line is SIGNOFF PASS is signed off), ngspice, xschem and Magic with the SKY130A kit under
+`$PDK_ROOT`, tclsh with tcllib, and make. `.ci/run` installs the Debian packages and runs
+`make test`.
 
 ## Layout of the repository
 
@@ -103,4 +130,6 @@ tclsh with tcllib, and make. `.ci/run` installs the Debian packages and runs `ma
 | tcl/ | measurement procedures (averages over whole periods, corners, loop gain and phase margin) and the scripts that run after each bench |
 | tests/ | tcltest suites, their inputs in tests/cases, and planted faults in tests/faults |
 | signoff/ | the project's configuration, the locked limits and the pending list |
-| doc/ | design review and design failures |
+| layout/ | Magic Tcl scripts that draw the front end and its OTA |
+| scripts/ | capacitor-array writer, finger merge for the extraction, layout picture, test runner |
+| doc/ | design review, design failures and the layout picture |
