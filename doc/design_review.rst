@@ -148,13 +148,13 @@ on the design before the fixes below. Runs marked extracted simulate build/extra
        grounds at 0.35 V. hold_vg_mismatch read 0.446 V at tt, and 6 of 20 samples failed at
        ff_hot.
      - serious
-     - Partly fixed. The supply detector then in powerup_reset caused most of it and is gone
-       (Design failures). With the earlier reset the chain finds its operating point at every
-       corner, but 4 of the 20 hold samples at tt still slide from the operating point on the
-       extraction (Design failures, "Virtual grounds left their level from the operating point on
-       the extraction"); from the supply ramp all hold.
-     - rows hold_vg_mismatch and hold_offset_mismatch, missed and listed in signoff/pending; the
-       virtual-ground levels that every chain, noise, ac and loop log prints.
+     - The supply detector then in powerup_reset caused most of it and is gone (Design
+       failures). With the earlier reset the chain finds its operating point at every corner, but
+       4 of the 20 hold samples at tt still slid from it on the extraction, because ngspice's
+       default gmin across every junction (0.6 pA at 0.6 V) was as strong as the DC elements.
+       signoff/verchop.toml now sets gmin = 1e-14 S.
+     - rows hold_vg_mismatch and hold_offset_mismatch over 20 samples at tt and ss_cold on the
+       extraction, and the virtual-ground levels that every chain, noise, ac and loop log prints.
    * - The rectify bench printed its shifts in mV, which the figure check took for a missing
        prefix.
      - minor
@@ -213,10 +213,11 @@ window, so they read no gain. From a supply ramp every sample read 79.47 dB to 7
 Hold at two values of gmin
 --------------------------
 
-The hold bench at tt (``signoff sim signoff/verchop.toml hold --corner tt --samples 0``, front end
-extracted) read a worst virtual-ground departure of 0.0051 V and a VGA output offset of 8.8 uV at
-ngspice's default gmin of 1e-12 S, and 0.0052 V and 3.3 uV at gmin = 1e-14 S (a scratch copy of
-the configuration with that option). The DC elements, not gmin, set the levels.
+The hold bench at tt (``signoff sim ... hold --corner tt``, front end extracted) read a worst
+virtual-ground departure of 0.0051 V and a VGA output offset of 8.8 uV at ngspice's default gmin
+of 1e-12 S, and 0.0052 V and 3.3 uV at gmin = 1e-14 S. Over its 20 mismatch samples the default
+gmin let 4 of them slide (0.58 V of departure, 1.23 V of output offset), and 1e-14 S held all of
+them within 0.063 V and 0.016 V. The configuration runs at 1e-14 S.
 
 Bridge common-mode step
 -----------------------
@@ -239,5 +240,3 @@ Open points
 - The power-up reset is timed by its own ramps, so a supply that ramps over 1 ms releases it while
   the supply still rises (rows startup_slow_ramp and startup_slow_ramp_low_supply, pending). A
   supply detector fixed it but cost the simulator its operating point; see Third review.
-- From the operating point, 4 of 20 mismatch samples at tt let both stages' virtual grounds slide
-  on the extracted front end (rows hold_vg_mismatch and hold_offset_mismatch, pending).

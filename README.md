@@ -78,10 +78,10 @@ and at ss_cold, worst 79.45 dB), startup_cm_ends (79.53 dB), startup_fast_low_su
 1.62 V, 79.05 dB), cm_step_up (79.33 dB), hold_vg and hold_offset at every corner (0.017 V and
 21 uV), rectify_fe and rectify_vga (0.76 mV and 0.46 mV against 20 mV) and gain_high_mismatch
 (20 samples, 79.45 dB). Missed, and listed in signoff/pending with what was seen: cm_step_down
-(77.81 dB at ff_hot), hold_vg_mismatch and hold_offset_mismatch (4 of 20 samples at tt slide from
-the operating point: 0.58 V and 1.23 V), startup_slow_ramp and startup_slow_ramp_low_supply (the
-reset lets go during a 1 ms supply ramp: 48.6 dB and 41.6 dB at ff_hot). doc/failures.rst and
-doc/design_review.rst give the attempts.
+(77.81 dB at ff_hot), startup_slow_ramp and startup_slow_ramp_low_supply (the reset lets go during
+a 1 ms supply ramp: 48.6 dB and 41.6 dB at ff_hot). doc/failures.rst and doc/design_review.rst
+give the attempts. hold_vg_mismatch and hold_offset_mismatch (20 samples at tt and at ss_cold)
+FIGURE_HOLD
 
 The offset figure is an estimate of the residual offset from mismatch alone; the layout's coupling
 of the phases into the virtual grounds is in the extraction, its mismatch is not.
