@@ -129,8 +129,8 @@ on the design before the fixes below. Runs marked extracted simulate build/extra
      - Fix
      - Covered by
    * - A supply that ramps over 1 ms: the reset times itself from the start of the ramp and lets
-       go while the supply is still rising. From a 1 ms ramp the chain reads 41.62 dB at ff_hot and
-       1.62 V, 48.62 dB at ff_hot, 71.19 dB at tt and 79.55 dB at ss_cold (extracted front end,
+       go while the supply is still rising. From a 1 ms ramp the chain reads 41.60 dB at ff_hot and
+       1.62 V, 48.56 dB at ff_hot, 71.63 dB at tt and 79.55 dB at ss_cold (extracted front end,
        signoff run).
      - serious
      - Not fixed. A supply detector in powerup_reset (a bandgap-style comparator of two pnp
@@ -222,13 +222,13 @@ them within 0.063 V and 0.016 V. The configuration runs at 1e-14 S.
 Bridge common-mode step
 -----------------------
 
-A case of our own, found after the second review: a step of the bridge common mode across its
-whole range after power-up reaches the front-end virtual grounds almost whole, and the
-pseudo-resistors hold them there for seconds, or hours when cold. A rising step squeezes the tail
-at ss_cold, and a falling one leaves the pair little drain-source voltage at ff_hot. The rows
-cm_step_up and cm_step_down run the cm_step bench at every corner. The rising step is met. The
-falling step misses at ff_hot (78.03 dB on the schematic, 77.81 dB with the front end extracted). The three attempts to mend it are under "Front end
-lost gain after a falling common-mode step" in Design failures.
+A case of our own, found after the second review: a step of the bridge common mode across its whole
+range after power-up reaches the front-end virtual grounds almost whole, and the pseudo-resistors
+hold them there for seconds, or hours when cold. A rising step squeezes the tail at ss_cold, and a
+falling one leaves the pair little drain-source voltage at ff_hot. The rows cm_step_up and
+cm_step_down run the cm_step bench at every corner. The rising step is met. The falling step misses
+at ff_hot (78.03 dB on the schematic, 77.78 dB with the front end extracted). The three attempts to
+mend it are under "Front end lost gain after a falling common-mode step" in Design failures.
 
 Open points
 -----------

@@ -237,7 +237,7 @@ Reset released on a slow supply ramp
 
 powerup_reset times both releases from the start of the supply ramp. With the supply and the
 bridge ramped over 1 ms instead of 20 us, the front end is released while the supply is still
-rising: the signoff run reads 41.62 dB at ff_hot and 1.62 V, 48.62 dB at ff_hot, 71.19 dB at tt
+rising: the signoff run reads 41.60 dB at ff_hot and 1.62 V, 48.56 dB at ff_hot, 71.63 dB at tt
 and 79.55 dB at ss_cold (extracted front end). Version 2 of
 the supply detector in the entry above held both resets below its trip (1.46 V to 1.47 V rising,
 1.37 V to 1.39 V falling at tt, ff 85 C and ss -40 C, from a scratch deck of the cell alone) and
@@ -273,3 +273,14 @@ at 0.6 V) across every pn junction, so the simulator's own shunts on the element
 the reset switches were as strong as the element in these samples. With gmin = 1e-14 S in
 signoff/verchop.toml sample 9 held at 0.616 V for 2 s, and all 20 samples at tt held within
 0.063 V (signoff sim hold --samples 20). The configuration now runs at that gmin.
+
+Planted range-switch fault read no gain
+---------------------------------------
+
+With gmin at 1e-14 S the planted fault in tests/faults/range_switch_gates.patch left the VGA's
+output flat, and the plateaus gave a gain of -0.0017, where the default gmin had given a small
+positive one. The measurement took any gain at or below zero for swapped plateaus and stopped, so
+the fault run gave no value and signoff did not count the fault as caught. An output that moves
+by less than the input now reads its magnitude (here about -55 dB, which fails every gain row);
+an inverted chain with gain, and equal plateaus, still stop the measurement (tests/measure.test).
+

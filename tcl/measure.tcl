@@ -81,12 +81,15 @@ proc measure::period_average {times values start period count} {
 
 # CHOPPED GAIN AND OFFSET
 
-# Gain in dB from the output plateaus at +step and -step of the input.
+# Gain in dB from the output plateaus at +step and -step of the input. An output that moves by
+# less than the input, in either sense, reads its magnitude (below 0 dB, which fails every gain
+# row); an inverted chain with gain, or an output that does not move at all, is an error.
 proc measure::chopped_gain_db {out_positive out_negative step} {
     if {$step <= 0} { error "measure: input step must be positive" }
     set gain [expr {($out_positive - $out_negative) / (2.0 * $step)}]
-    if {$gain <= 0} { error "measure: gain $gain is not positive; output plateaus are swapped or flat" }
-    return [expr {20.0 * log10($gain)}]
+    if {$gain <= -1.0} { error "measure: gain $gain is negative; output plateaus are swapped" }
+    if {$gain == 0.0} { error "measure: the output plateaus are equal; the output is flat" }
+    return [expr {20.0 * log10(abs($gain))}]
 }
 
 # Input-referred offset in uV from the zero-input plateau and the gain in dB.

@@ -65,6 +65,15 @@ test gain-swapped {swapped plateaus give a negative gain, which fails} -body {
     measure::chopped_gain_db -0.4 0.4 40e-6
 } -returnCodes error -match glob -result {*swapped*}
 
+test gain-dead {an output that barely moves reads its magnitude below 0 dB, whatever its sense} -body {
+    list [near [measure::chopped_gain_db 0.8000001 0.8 40e-6] [expr {20.0 * log10(1e-7 / 80e-6)}] 1e-6] \
+        [near [measure::chopped_gain_db 0.8 0.8000001 40e-6] [expr {20.0 * log10(1e-7 / 80e-6)}] 1e-6]
+} -result {1 1}
+
+test gain-flat {equal plateaus are an error, not a figure} -body {
+    measure::chopped_gain_db 0.8 0.8 40e-6
+} -returnCodes error -match glob -result {*flat*}
+
 test offset-sign {offset keeps its sign and is referred through the gain} -body {
     list [near [measure::offset_uv 0.01 80.0] 1.0 1e-9] [near [measure::offset_uv -0.03 60.0] -30.0 1e-9]
 } -result {1 1}

@@ -34,8 +34,9 @@ The subcircuit `verchop` (spice/verchop.spice) takes its ports in this order.
 
 ## Results
 
-Figures from the signoff run of 2026-12-25 (`make test`: `signoff run signoff/verchop.toml`, then
-`signoff run signoff/frontend.toml`). In every verchop bench the front end is its extracted layout
+Figures from the run of `.ci/run` on a clean clone of 2026-12-25 (`make test`:
+`signoff run signoff/verchop.toml`, then `signoff run signoff/frontend.toml`), with ngspice's gmin
+at 1e-14 S. In every verchop bench the front end is its extracted layout
 (build/extracted/frontend.spice, with the parallel fingers of each transistor merged into one
 instance by scripts/merge_parallel.tcl); the bias, VGA, demodulator, low-pass and power-up reset
 are schematics. signoff's table calls such a row "met on the schematic", since not every cell is
@@ -47,21 +48,21 @@ the margin is its distance to that limit, negative where missed.
 |---|---|---|---|---|---|
 | gain_high_typ, chopped gain, high range | 79 to 81 dB | 79.49 dB | 0.49 dB | tt | extracted |
 | gain_low_typ, chopped gain, low range | 59 to 61 dB | 59.68 dB | 0.68 dB | tt | extracted |
-| gain_high | 79 to 81 dB | 79.44 dB | 0.44 dB | ff_hot | extracted |
-| gain_low | 59 to 61 dB | 59.65 dB | 0.65 dB | ff_hot | extracted |
+| gain_high | 79 to 81 dB | 79.40 dB | 0.40 dB | ff_hot | extracted |
+| gain_low | 59 to 61 dB | 59.62 dB | 0.62 dB | ff_hot | extracted |
 | startup_high, gain from a supply ramp | 79 to 81 dB | 79.31 dB | 0.31 dB | ff_hot | extracted |
-| noise, 5 kHz, 1 kOhm bridge (.noise estimate) | at most 30 nV/rtHz | 19.78 nV/rtHz | 10.2 nV/rtHz | ff_hot | extracted |
-| noise_stretch | at most 20 nV/rtHz | 19.78 nV/rtHz | 0.22 nV/rtHz | ff_hot | extracted |
+| noise, 5 kHz, 1 kOhm bridge (.noise estimate) | at most 30 nV/rtHz | 19.79 nV/rtHz | 10.2 nV/rtHz | ff_hot | extracted |
+| noise_stretch | at most 20 nV/rtHz | 19.79 nV/rtHz | 0.21 nV/rtHz | ff_hot | extracted |
 | offset, mean +- 3 sigma, 20 samples | within +-15 uV | 0.29 uV | 14.7 uV | tt | extracted |
 | offset_stretch | within +-5 uV | 0.29 uV | 4.7 uV | tt | extracted |
-| pm_fe_high, pm_fe_low | at least 55 deg | 91.55, 91.31 deg | 36.3 deg | tt | extracted |
-| pm_vga_high | at least 55 deg | 90.5 deg | 35.5 deg | tt | extracted |
+| pm_fe_high, pm_fe_low | at least 55 deg | 91.59, 91.31 deg | 36.3 deg | tt | extracted |
+| pm_vga_high | at least 55 deg | 90.52 deg | 35.5 deg | tt | extracted |
 | pm_vga_low | at least 55 deg | 86.35 deg | 31.3 deg | ff_hot | extracted |
-| pm_cm_fe | at least 55 deg | 60.41 deg | 5.4 deg | tt | extracted |
+| pm_cm_fe | at least 55 deg | 60.40 deg | 5.4 deg | tt | extracted |
 | pm_cm_vga | at least 55 deg | 83.25 deg | 28.2 deg | ff_hot | extracted |
 | bw_fe, unchopped | at least 200 kHz | 262 kHz | 62 kHz | ff_hot | extracted |
 | bw_vga, unchopped | at least 200 kHz | 334 kHz | 134 kHz | ff_hot | extracted |
-| hp_hot, chain high-pass at 85 C | at most 250 Hz | 48.2 Hz | 202 Hz | ff_hot | extracted |
+| hp_hot, chain high-pass at 85 C | at most 250 Hz | 50.9 Hz | 199 Hz | ff_hot | extracted |
 | supply_current | at most 600 uA | 535 uA | 65 uA | tt | extracted |
 | model_gain, model against transistors | within +-0.3 dB | not built | | | model |
 | thd, full scale | at most -54 dB | not built | | | model |
@@ -69,24 +70,27 @@ the margin is its distance to that limit, negative where missed.
 
 The front-end layout passes DRC and LVS in signoff/frontend.toml, whose planted layout fault (a
 missing via from the DC elements to the virtual grounds) fails LVS as it should. The noise row on
-the schematic with estimated wire loads (`make noise-schematic`, 2026-12-25) reads 16.96 nV/rtHz
-at tt, 14.28 at ss_cold and 19.64 at ff_hot; with the front end extracted it reads 17.13, 14.44
-and 19.78.
+the schematic with estimated wire loads (`make noise-schematic`, 2026-12-25, default gmin) reads
+16.96 nV/rtHz at tt, 14.28 at ss_cold and 19.64 at ff_hot; with the front end extracted it reads
+19.79 at ff_hot and 14.45 at ss_cold (the run above).
 
 The project adds rows of its own, from the same run. Met: startup_mismatch (five samples at tt
-and at ss_cold, worst 79.45 dB), startup_cm_ends (79.53 dB), startup_fast_low_supply (ff_hot at
-1.62 V, 79.05 dB), cm_step_up (79.33 dB), hold_vg and hold_offset at every corner (0.017 V and
-21 uV), rectify_fe and rectify_vga (0.76 mV and 0.46 mV against 20 mV) and gain_high_mismatch
-(20 samples, 79.45 dB). Missed, and listed in signoff/pending with what was seen: cm_step_down
-(77.81 dB at ff_hot), startup_slow_ramp and startup_slow_ramp_low_supply (the reset lets go during
-a 1 ms supply ramp: 48.6 dB and 41.6 dB at ff_hot). doc/failures.rst and doc/design_review.rst
-give the attempts. hold_vg_mismatch and hold_offset_mismatch (20 samples at tt and at ss_cold)
-FIGURE_HOLD
+and at ss_cold, worst 79.44 dB), startup_cm_ends (79.55 dB), startup_fast_low_supply (ff_hot at
+1.62 V, 79.05 dB), cm_step_up (79.32 dB), hold_vg and hold_offset at every corner (0.017 V and
+4 uV), hold_vg_mismatch and hold_offset_mismatch over 20 samples at tt and at ss_cold (0.092 V at
+ss_cold, 8 mV inside the row, and 0.016 V), rectify_fe and rectify_vga (0.92 mV and 0.49 mV
+against 20 mV) and gain_high_mismatch (20 samples, 79.39 dB). Missed, and listed in
+signoff/pending with what was seen: cm_step_down (77.78 dB at ff_hot), startup_slow_ramp and
+startup_slow_ramp_low_supply (the reset lets go during a 1 ms supply ramp: 48.6 dB and 41.6 dB at
+ff_hot). doc/failures.rst and doc/design_review.rst give the attempts. Two of the 20 chain_high
+samples at tt found no operating point at this gmin and started from ngspice's transient
+fallback; their logs show the front-end virtual grounds at 0.35 V at 1 us and at 0.63 V to
+0.66 V by 7.75 ms, and they read 79.39 dB and 79.45 dB.
 
 The offset figure is an estimate of the residual offset from mismatch alone; the layout's coupling
 of the phases into the virtual grounds is in the extraction, its mismatch is not.
 
-`make test` took 26 min 56 s on 8 cores (chained runs of both configurations and the unit tests).
+That `.ci/run` took 25 min 46 s on 8 cores.
 
 ## Layout
 
