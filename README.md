@@ -90,7 +90,8 @@ fallback; their logs show the front-end virtual grounds at 0.35 V at 1 us and at
 The offset figure is an estimate of the residual offset from mismatch alone; the layout's coupling
 of the phases into the virtual grounds is in the extraction, its mismatch is not.
 
-That `.ci/run` took 25 min 46 s on 8 cores.
+`.ci/run` on a clean clone took 22 min 20 s on 8 cores (the last run, 2026-12-25, with the same
+figures as the one above; an earlier run took 25 min 46 s).
 
 ## Layout
 
