@@ -15,17 +15,17 @@ iife ife 0 10u
 * vcm_fe = VDD/3: 16 of 24 units above, 8 below
 xrf1 vcm_fe supply 0 sky130_fd_pr__res_high_po W=0.35 L=320
 xrf2 0 vcm_fe 0 sky130_fd_pr__res_high_po W=0.35 L=160
-xcf vcm_fe 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=2
+xcf vcm_fe 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 mult=2 m=2
 * vesc = vcm_vga = 0.45 VDD: 11 of 20 units above, 9 below
 xre1 vesc supply 0 sky130_fd_pr__res_high_po W=0.35 L=220
 xre2 0 vesc 0 sky130_fd_pr__res_high_po W=0.35 L=180
-xce vesc 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=2
+xce vesc 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 mult=2 m=2
 iprb supply prb 100p
-xprb prb prb 0 0 sky130_fd_pr__nfet_01v8 L=8 W=0.42 nf=1 mult=4
+xprb prb prb 0 0 sky130_fd_pr__nfet_01v8 L=8 W=0.42 nf=1 mult=4 m=4
 
 * LOAD: the VGA's input capacitors, far plates held at vcm_vga
-xlp vgl_p outp sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=100
-xln vgl_n outn sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=100
+xlp vgl_p outp sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 mult=100 m=100
+xln vgl_n outn sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 mult=100 m=100
 vgl_p vgl_p vesc 0
 vgl_n vgl_n vesc 0
 

@@ -217,7 +217,9 @@ The hold bench at tt (``signoff sim ... hold --corner tt``, front end extracted)
 virtual-ground departure of 0.0051 V and a VGA output offset of 8.8 uV at ngspice's default gmin
 of 1e-12 S, and 0.0052 V and 3.3 uV at gmin = 1e-14 S. Over its 20 mismatch samples the default
 gmin let 4 of them slide (0.58 V of departure, 1.23 V of output offset), and 1e-14 S held all of
-them within 0.063 V and 0.016 V. The configuration runs at 1e-14 S.
+them within 0.063 V and 0.016 V. The configuration runs at 1e-14 S. At that gmin, hold samples
+11 and 14 at tt find no operating point and start from ngspice's transient fallback; both end
+within 1.3 mV of their start from the supply ramp after 2 s (last clean-clone run).
 
 Bridge common-mode step
 -----------------------

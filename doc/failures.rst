@@ -147,8 +147,9 @@ of 1e-11 S on every junction was as strong as any element there.
 The element is now two pfet_01v8 0.42/15 back to back, each with its n-well on its own source and
 its gate one replica Vsg below that source (xschem/pseudo_resistor.sch). Each device saturates at a
 few pA in its own direction, so the element has a defined resistance (about 3e10 Ohm at ff, 85 C)
-and no floating node. The hold bench now reads at most 0.069 V of departure over 20 samples at tt
-and ss_cold, and gmin is back at ngspice's default.
+and no floating node. The hold bench then read at most 0.069 V of departure over 20 samples at tt
+and ss_cold on the schematic, at ngspice's default gmin; with the front end extracted gmin is now
+1e-14 S (see "Virtual grounds left their level from the operating point on the extraction").
 
 DC element noise through its own gate
 -------------------------------------
@@ -283,4 +284,31 @@ positive one. The measurement took any gain at or below zero for swapped plateau
 the fault run gave no value and signoff did not count the fault as caught. An output that moves
 by less than the input now reads its magnitude (here about -55 dB, which fails every gain row);
 an inverted chain with gain, and equal plateaus, still stop the measurement (tests/measure.test).
+
+Front-end loop row judged on the schematic
+------------------------------------------
+
+The first frontend_loop bench fed the drawn front end from the schematic bias cell and loaded it
+with the VGA's capacitor cell. signoff run signoff/frontend.toml then failed pm_fe_drawn with "bias,
+vga_caps has no layout yet; met on the schematic", since a kind-analog row must rest on drawn
+cells alone. The bench now holds the front end alone: a 10 uA sink on ib, vcm_fe and vesc from
+res_high_po dividers of vdd in the bias cell's ratios, prb from 100 pA into four 0.42/8 diodes, and
+the load as 100 MIM units of 4.85 um a side. pm_fe_drawn reads 91.33 deg at tt, 91.85 deg at
+ss_cold and 91.67 deg at ff_hot on Magic's extraction (signoff sim signoff/frontend.toml
+frontend_loop).
+
+In its first cut the bench multiplied those kit devices with MF=, which the kit's capacitor and
+transistor subcircuits do not take, and ngspice dropped it without a word: the load was one unit
+of about 50 fF instead of 5 pF, and prb came from one diode (0.335 V at tt against 0.277 V in the
+chain). It read 91.62 deg at tt. The bench now uses m= for the count and mult= for the mismatch,
+as the leaf netlists do, and prb reads 0.279 V at tt.
+
+ngspice crashed on a nodeset in the front-end loop bench
+--------------------------------------------------------
+
+With .nodeset on outp and outn (and on otap and otan, which a 0 V injection source joins to them),
+ngspice-45 ended with signal 11 at the operating point of frontend_loop on the extraction, in
+both variants tried in a scratch copy of the run folder. Without nodesets the operating point
+converges by gmin stepping, with the virtual grounds at 0.602 V against 0.601 V of vcm_fe at tt
+(the bench's levels line), so the bench has none.
 

@@ -66,13 +66,13 @@ the margin is its distance to that limit, negative where missed.
 | supply_current | at most 600 uA | 535 uA | 65 uA | tt | extracted |
 | model_gain, model against transistors | within +-0.3 dB | not built | | | model |
 | thd, full scale | at most -54 dB | not built | | | model |
-| pm_fe_drawn (signoff/frontend.toml) | at least 55 deg | 91.6 deg | 36.6 deg | tt | extracted, Magic's own netlist |
+| pm_fe_drawn (signoff/frontend.toml, `signoff sim` at each corner) | at least 55 deg | 91.33 deg | 36.3 deg | tt | extracted, Magic's own netlist |
 
 The front-end layout passes DRC and LVS in signoff/frontend.toml, whose planted layout fault (a
 missing via from the DC elements to the virtual grounds) fails LVS as it should. The noise row on
 the schematic with estimated wire loads (`make noise-schematic`, 2026-12-25, default gmin) reads
 16.96 nV/rtHz at tt, 14.28 at ss_cold and 19.64 at ff_hot; with the front end extracted it reads
-19.79 at ff_hot and 14.45 at ss_cold (the run above).
+17.13, 14.45 and 19.78 (the run above).
 
 The project adds rows of its own, from the same run. Met: startup_mismatch (five samples at tt
 and at ss_cold, worst 79.44 dB), startup_cm_ends (79.55 dB), startup_fast_low_supply (ff_hot at
@@ -85,7 +85,10 @@ startup_slow_ramp_low_supply (the reset lets go during a 1 ms supply ramp: 48.6 
 ff_hot). doc/failures.rst and doc/design_review.rst give the attempts. Two of the 20 chain_high
 samples at tt found no operating point at this gmin and started from ngspice's transient
 fallback; their logs show the front-end virtual grounds at 0.35 V at 1 us and at 0.63 V to
-0.66 V by 7.75 ms, and they read 79.39 dB and 79.45 dB.
+0.66 V by 7.75 ms, and they read 79.39 dB and 79.45 dB. In the hold bench the same samples 11 and
+14 found no operating point either, so their start "from the operating point" is that fallback;
+after 2 s both starts of each sample end within 1.3 mV of each other (departures 0.063 V and
+0.031 V), and sample 9's explicit op fell back while its transient found one by source stepping.
 
 The offset figure is an estimate of the residual offset from mismatch alone; the layout's coupling
 of the phases into the virtual grounds is in the extraction, its mismatch is not.
