@@ -93,8 +93,9 @@ after 2 s both starts of each sample end within 1.3 mV of each other (departures
 The offset figure is an estimate of the residual offset from mismatch alone; the layout's coupling
 of the phases into the virtual grounds is in the extraction, its mismatch is not.
 
-`.ci/run` on a clean clone took 22 min 20 s on 8 cores (the last run, 2026-12-25, with the same
-figures as the one above; an earlier run took 25 min 46 s).
+`.ci/run` on a clean clone (CI=true, an empty HOME) took 23 min 21 s on 8 cores in the last run,
+2026-12-25, with the same verchop figures as the one above; earlier runs took 22 min 20 s and
+25 min 46 s.
 
 ## Layout
 
