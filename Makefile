@@ -77,8 +77,22 @@ noise-schematic: netlist
 	@for corner in $(CORNERS); do signoff sim $(CONFIG) noise --schematic --corner $$corner \
 		-D frontend_netlist=build/wired/frontend.spice || exit 1; done
 
-model datasheet thd-long noise-long:
-	@echo "make $@: not built yet; listed in signoff/pending"; exit 1
+# MODEL
+# The model bench at tt prints its figures; its parameters follow. The long records run the
+# optimised Verilator driver on each corner's parameters from the model bench.
+include model/model.mk
+MODEL_RUN := build/signoff/verchop.sim.model/spec/model/tt
+
+model: netlist core
+	signoff sim $(CONFIG) model --corner tt
+	@echo "parameters, $(MODEL_RUN)/params.txt:"
+	@cat $(MODEL_RUN)/params.txt
+
+thd-long noise-long: netlist core build/model/verilator/Vmodel_run
+	tclsh scripts/long_records.tcl $(@:-long=)
+
+datasheet:
+	tclsh scripts/datasheet.tcl
 
 clean:
 	rm -rf build

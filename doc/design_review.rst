@@ -63,7 +63,8 @@ First review
    * - No configuration judges the drawn front end.
      - serious
      - A locked configuration of kind analog comes with the layout of frontend.
-     - not built yet, listed in signoff/pending.
+     - signoff/frontend.toml: DRC, LVS, pm_fe_drawn on Magic's extraction, and its planted layout
+       fault.
    * - Parasitic capacitance across Cf2 costs about 0.28 dB at cap low.
      - minor
      - Output strap held to 0.5 fF across Cf2 (estimated wire load in spice/vga.spice).
@@ -112,6 +113,52 @@ Second review
        CMFB holds the buffered outputs there.
      - startup_cm_ends: supply ramp at ss_cold with the bridge at both ends of its common-mode
        range. The front-end tail keeps 0.38 V to 0.41 V there, against the 0.25 V of the plan.
+
+Review of the model and the drawn front end
+-------------------------------------------
+
+Before the virtual-ground fix, the drawn front end and the model were built, one reviewer read the
+plan and the work ahead and ran four small decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - gmin decides the hold rows. A virtual ground held by 1e11 Ohm with one lvt junction to a
+       well at 1.8 V reads 1.400 V at gmin 1e-11 S, 0.800 V at 1e-12 S and 0.602 V at 1e-14 S.
+     - serious
+     - Every junction on a virtual ground sits in a well at the node's own level, and gmin is
+       1e-14 S in signoff/verchop.toml.
+     - hold rows, with hold recorded at two gmin values ("Hold at two values of gmin" below).
+   * - A .dc sweep of the AC-coupled VGA is flat, so the model's nonlinearity cannot be fitted
+       from it.
+     - serious
+     - The model bench drives the VGA, loaded by the demodulator and the low-pass, with a 5 kHz
+       square at ten amplitudes up to 1.25 times full scale, averages each half period and fits
+       an odd polynomial, which refuses a flat transfer.
+     - model bench (rows model_gain and thd) and tests/transfer.test.
+   * - The model's own noise would set THD: at 19.6 nV/rtHz a 0.1 s record reads -53.2 dB at
+       ff_hot.
+     - serious
+     - The model's noise is switched off for the plateaus and the THD sine, which runs on a
+       coherent record of 2^14 samples (0.1024 s). The THD test has a sine in a known noise floor.
+     - row thd and tests/spectrum.test.
+   * - A gate-biased pseudo-resistor rectifies the full-scale swing into a common-mode shift of
+       about 0.18 V.
+     - serious
+     - Back-to-back elements, each gate referred to its own source.
+     - rows rectify_fe and rectify_vga.
+   * - A halved VGA output-stage bias moves no row, since model_gain compares the model with a run
+       of the same circuit.
+     - serious
+     - The planted model fault draws the VGA's output current sources at minimum length, which
+       takes the model's THD above -54 dB (Design failures, "Planted THD fault moved the figure
+       too little").
+     - [[fault]] with tests/faults/vga_output_sources_length.patch against row thd.
 
 Third review
 ------------
@@ -242,3 +289,9 @@ Open points
 - The power-up reset is timed by its own ramps, so a supply that ramps over 1 ms releases it while
   the supply still rises (rows startup_slow_ramp and startup_slow_ramp_low_supply, pending). A
   supply detector fixed it but cost the simulator its operating point; see Third review.
+- The model's high-range gain reads 0.21 dB below its chopped transistor run at tt, against the
+  0.3 dB of model_gain. Each model stage is one pole at its -3 dB bandwidth, which loses about 2 %
+  at the chopping edges, while the transistor chain's chopped gain stands above its unchopped .ac
+  gain at tt. The in-band group delay of each stage from .ac agrees with its single pole within
+  4 % at ff_hot (scratch .ac deck at 10 kHz and 20 kHz), so the difference lies in how the chain
+  settles at the edges, which one pole a stage does not reproduce. It was not traced further.

@@ -312,3 +312,35 @@ both variants tried in a scratch copy of the run folder. Without nodesets the op
 converges by gmin stepping, with the virtual grounds at 0.602 V against 0.601 V of vcm_fe at tt
 (the bench's levels line), so the bench has none.
 
+
+Model's THD read the start of its own sine
+------------------------------------------
+
+In the first cut of the model bench the full-scale sine started with its record, and the start
+transient of the model's 1 kHz low-pass put about -69 dB into every low bin. THD read -61 dB on
+both ranges whatever the fitted nonlinearity, in Icarus and in Verilator alike. The model bench
+now runs 512 samples (3.2 ms, about 20 time constants of the low-pass) longer and analyses the
+last 2^14, and the long THD record drops its first 4096 samples. At tt the bench then read
+-94.8 dB on the high range.
+
+Model too slow in Icarus for the bench
+--------------------------------------
+
+Icarus took 11.5 s for the model's plateaus and 154 s and 133 s for the two sine records, about
+9 min of one corner's model bench, with the fault rerunning it at every corner. The model bench
+builds the driver with Verilator instead (about 15 s) and runs the sines in about 5 s each. Icarus
+still runs the self-checking testbench in ``make model-check``, and both simulators gave the same
+records for the same seed, byte for byte.
+
+Planted THD fault moved the figure too little
+---------------------------------------------
+
+The first slip aimed at the thd row drew the VGA's output NMOS at the minimum length of 0.15 um.
+The VGA's loop gain still held the distortion down, and the model bench read -63.2 dB at ff_hot
+and -74.1 dB at ss_cold against the limit of -54 dB. With the output PMOS at minimum length too it
+read -57.7 dB and -62.7 dB. A slip on the PMOS current sources alone (L = 0.35 um instead of
+3 um) takes their current off the mirror ratio, and it reads -42.8 dB at ff_hot and -38.8 dB at
+ss_cold, with the model still within 0.16 dB of its own transistor run. That slip is the planted
+fault tests/faults/vga_output_sources_length.patch. A non-lvt PMOS in the range switch's bank gate
+was tried too and read -88.8 dB at ss_cold. Each was run by ``signoff sim`` of the model bench in
+a patched copy of the project.

@@ -13,6 +13,15 @@ if {![regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)}
     if {$skipped > 0} { incr failed $skipped }
 }
 
+# MODEL TESTBENCH
+# verchop_tb in Icarus and in Verilator, and the parameter files that must stop the model
+if {[catch {exec make model-check >@stdout 2>@1}]} {
+    puts "make model-check: failed"
+    incr failed
+} else {
+    incr passed
+}
+
 # SIGN-OFF
 foreach config $argv {
     set status [catch {exec signoff run $config >@stdout 2>@1} message]
@@ -29,6 +38,19 @@ foreach config $argv {
 if {[llength $argv] == 0} {
     puts "no configuration given"
     incr failed
+}
+
+# DATASHEET
+# written from this run into build/, so the committed datasheet stays as it was made
+set sheet build/datasheet/check
+file mkdir $sheet
+file copy -force doc/frontend_layout.png $sheet
+if {[catch {exec tclsh scripts/datasheet.tcl --doc $sheet --work build/datasheet/work >@stdout 2>@1}]} {
+    puts "datasheet from this run: failed"
+    incr failed
+} else {
+    puts "datasheet from this run: $sheet/datasheet.md"
+    incr passed
 }
 
 # OPEN ITEMS

@@ -318,3 +318,141 @@ proc measure::zero_crossing {xs ys} {
     }
     error "measure: no zero crossing between $xs"
 }
+
+# CHAIN FIGURES
+
+# Chopped gain and offset from a plateau record at zero, +step and -step of the input, each plateau
+# averaged over its last eight chopping periods after at least four to settle.
+proc measure::chain_figures {times input output clock} {
+    set periods 8
+    set settle_periods 4
+    set period [clock_period $times $clock]
+    set step [expr {0.5 * ([tcl::mathfunc::max {*}$input] - [tcl::mathfunc::min {*}$input])}]
+    if {$step <= 0} { error "measure: the input never leaves its first level" }
+    set tolerance [expr {1e-3 * $step}]
+    foreach {name level} [list zero 0.0 positive $step negative [expr {-$step}]] {
+        set average($name) [plateau_average $times $input $output $level $tolerance $period $periods $settle_periods]
+    }
+    set gain_db [chopped_gain_db $average(positive) $average(negative) $step]
+    return [dict create gain_db $gain_db offset_uv [offset_uv $average(zero) $gain_db]]
+}
+
+# HALF PERIODS
+
+# Averages of a waveform over count successive half periods from start, one value for each half.
+proc measure::half_period_averages {times values start period count} {
+    if {$period <= 0 || $count < 1 || $count != int($count)} {
+        error "measure: need a positive period and a whole count of half periods"
+    }
+    if {[llength $times] != [llength $values]} { error "measure: times and values differ in length" }
+    set averages {}
+    set half [expr {0.5 * $period}]
+    for {set index 0} {$index < $count} {incr index} {
+        set left [expr {$start + $index * $half}]
+        set right [expr {$left + $half}]
+        # samples that bracket the window
+        set first [expr {max(0, [lsearch -bisect -real -increasing $times $left])}]
+        set last [lsearch -bisect -real -increasing $times $right]
+        if {$last < [llength $times] - 1 && [lindex $times $last] < $right} { incr last }
+        lappend averages [window_average [lrange $times $first $last] [lrange $values $first $last] $left $right]
+    }
+    return $averages
+}
+
+# Half-differences of successive values, which drop a level common to both halves.
+proc measure::half_differences {values} {
+    set differences {}
+    foreach current [lrange $values 0 end-1] next [lrange $values 1 end] {
+        lappend differences [expr {0.5 * ($current - $next)}]
+    }
+    return $differences
+}
+
+# ODD POLYNOMIAL
+
+# Least-squares fit of y = c1 x + c3 x^3 + ... up to the odd order, returned as {c1 c3 ...}. The
+# abscissa is scaled to its largest magnitude first, so the normal equations stay well conditioned.
+proc measure::odd_fit {xs ys {order 5}} {
+    if {$order < 1 || $order != int($order) || $order % 2 == 0} { error "measure: order $order is not odd" }
+    if {[llength $xs] != [llength $ys]} { error "measure: x and y differ in length" }
+    set unknowns [expr {($order + 1) / 2}]
+    if {[llength $xs] < $unknowns} {
+        error "measure: [llength $xs] points are fewer than the $unknowns unknowns"
+    }
+    foreach x $xs y $ys {
+        if {![string is double -strict $x] || ![string is double -strict $y] || $x != $x || $y != $y} {
+            error "measure: point $x $y is not numeric"
+        }
+    }
+    set scale 0.0
+    set largest_y 0.0
+    foreach x $xs y $ys {
+        set scale [expr {max($scale, abs($x))}]
+        set largest_y [expr {max($largest_y, abs($y))}]
+    }
+    if {$scale == 0.0} { error "measure: the input never moves" }
+    if {[tcl::mathfunc::max {*}$ys] == [tcl::mathfunc::min {*}$ys]} {
+        error "measure: the transfer is flat"
+    }
+
+    # normal equations
+    for {set row 0} {$row < $unknowns} {incr row} {
+        for {set column 0} {$column <= $unknowns} {incr column} { set matrix($row,$column) 0.0 }
+    }
+    foreach x $xs y $ys {
+        set t [expr {double($x) / $scale}]
+        set powers {}
+        for {set index 0} {$index < $unknowns} {incr index} { lappend powers [expr {pow($t, 2 * $index + 1)}] }
+        for {set row 0} {$row < $unknowns} {incr row} {
+            set p [lindex $powers $row]
+            for {set column 0} {$column < $unknowns} {incr column} {
+                set matrix($row,$column) [expr {$matrix($row,$column) + $p * [lindex $powers $column]}]
+            }
+            set matrix($row,$unknowns) [expr {$matrix($row,$unknowns) + $p * $y}]
+        }
+    }
+
+    # elimination with partial pivoting
+    set reference $matrix(0,0)
+    for {set pivot 0} {$pivot < $unknowns} {incr pivot} {
+        set best $pivot
+        for {set row [expr {$pivot + 1}]} {$row < $unknowns} {incr row} {
+            if {abs($matrix($row,$pivot)) > abs($matrix($best,$pivot))} { set best $row }
+        }
+        if {abs($matrix($best,$pivot)) <= 1e-12 * $reference} {
+            error "measure: the points do not set $unknowns coefficients"
+        }
+        if {$best != $pivot} {
+            for {set column 0} {$column <= $unknowns} {incr column} {
+                set swap $matrix($pivot,$column)
+                set matrix($pivot,$column) $matrix($best,$column)
+                set matrix($best,$column) $swap
+            }
+        }
+        for {set row [expr {$pivot + 1}]} {$row < $unknowns} {incr row} {
+            set factor [expr {$matrix($row,$pivot) / $matrix($pivot,$pivot)}]
+            for {set column $pivot} {$column <= $unknowns} {incr column} {
+                set matrix($row,$column) [expr {$matrix($row,$column) - $factor * $matrix($pivot,$column)}]
+            }
+        }
+    }
+    for {set row [expr {$unknowns - 1}]} {$row >= 0} {incr row -1} {
+        set sum $matrix($row,$unknowns)
+        for {set column [expr {$row + 1}]} {$column < $unknowns} {incr column} {
+            set sum [expr {$sum - $matrix($row,$column) * $scaled($column)}]
+        }
+        set scaled($row) [expr {$sum / $matrix($row,$row)}]
+    }
+
+    set coefficients {}
+    for {set index 0} {$index < $unknowns} {incr index} {
+        lappend coefficients [expr {$scaled($index) / pow($scale, 2 * $index + 1)}]
+    }
+
+    # A transfer whose linear term moves the output by less than a thousandth of its largest value
+    # has no slope to normalise the odd terms by.
+    if {abs([lindex $coefficients 0]) * $scale <= 1e-3 * $largest_y} {
+        error "measure: the transfer is flat, with no linear slope"
+    }
+    return $coefficients
+}

@@ -64,12 +64,24 @@ the margin is its distance to that limit, negative where missed.
 | bw_vga, unchopped | at least 200 kHz | 334 kHz | 134 kHz | ff_hot | extracted |
 | hp_hot, chain high-pass at 85 C | at most 250 Hz | 50.9 Hz | 199 Hz | ff_hot | extracted |
 | supply_current | at most 600 uA | 535 uA | 65 uA | tt | extracted |
-| model_gain, model against transistors | within +-0.3 dB | not built | | | model |
-| thd, full scale | at most -54 dB | not built | | | model |
+| model_gain, model against its chopped transistor run | within +-0.3 dB | -0.21 dB | 0.09 dB | tt | model and extracted |
+| thd, full scale, worse range | at most -54 dB | -83.84 dB | 29.8 dB | ff_hot | model |
 | pm_fe_drawn (signoff/frontend.toml, `signoff sim` at each corner) | at least 55 deg | 91.33 deg | 36.3 deg | tt | extracted, Magic's own netlist |
 
+The model rows compare the real-number model with the model bench's own chopped transistor run
+at each corner: model_gain reads -0.21 dB at tt, -0.06 dB at ss_cold and +0.09 dB at ff_hot, and
+THD at full scale reads -94.8 dB, -88.9 dB and -83.8 dB, the high range being the worse at every
+corner. Model and transistor run differ most at tt. The model's single-pole stages lose about 2 %
+(0.18 dB) of the unchopped gain to settling at the chopping edges, while at tt the transistor
+chain's chopped gain (79.49 dB) stands 0.03 dB above its unchopped .ac gain at 5 kHz (79.46 dB,
+bench ac), so the transistors lose less than their -3 dB bandwidths predict. The full datasheet with its curves is [doc/datasheet.md](doc/datasheet.md).
+
 The front-end layout passes DRC and LVS in signoff/frontend.toml, whose planted layout fault (a
-missing via from the DC elements to the virtual grounds) fails LVS as it should. The noise row on
+missing via from the DC elements to the virtual grounds) fails LVS as it should. In
+signoff/verchop.toml the planted range-switch fault fails gain_high_typ, and the planted slip of
+the VGA's output current sources drawn at minimum length (tests/faults/vga_output_sources_length.patch)
+fails thd through the model, which reads -38.8 dB at ss_cold and -42.8 dB at ff_hot in a patched
+copy. The noise row on
 the schematic with estimated wire loads (`make noise-schematic`, 2026-12-25, default gmin) reads
 16.96 nV/rtHz at tt, 14.28 at ss_cold and 19.64 at ff_hot; with the front end extracted it reads
 17.13, 14.45 and 19.78 (the run above).
@@ -97,6 +109,46 @@ of the phases into the virtual grounds is in the extraction, its mismatch is not
 2026-12-25, with the same verchop figures as the one above; earlier runs took 22 min 20 s and
 25 min 46 s.
 
+## Model
+
+model/verchop.sv is a timed real-number SystemVerilog model of the chain for chip-level
+simulation, in Icarus (`iverilog -g2012`) or Verilator 5 (`--binary --timing`). It has the
+subcircuit's ports, with real inp, inn, outp, outn, ibias (A), vdd and vss, and logic ph1, ph2 and
+range. It steps every 10 ns (parameter STEP_NS) through the chopper's sign, each stage's gain with
+a first-order high-pass and low-pass, a static nonlinearity at the VGA output, the demodulator and
+the 1 kHz low-pass. While neither phase is high the chopper holds its input and the demodulator
+leaves the low-pass alone. The outputs sit at vss unless vdd - vss is at least 1.5 V and ibias at
+least 5 uA. Input noise is seeded white noise of the density that .noise gives, from a generator
+of its own so that Icarus and Verilator draw the same numbers, and the residual offset is added at
+the input.
+
+The model reads a parameter file, named by the module parameter PARAMS or by the plusarg
++verchop_params=FILE, with one `key value` line for each of these.
+
+| Key | Meaning | Block simulation in the model bench |
+|---|---|---|
+| fe_gain, fe_bw_hz, fe_hp_hz | front-end gain (V/V) and its -3 dB corners | .ac, ph1 held high |
+| vga_gain_high, vga_bw_high_hz, vga_hp_high_hz | the same for the VGA on the high range | .ac, range high |
+| vga_gain_low, vga_bw_low_hz, vga_hp_low_hz | the same on the low range | .ac, range low |
+| nl_high_a3, nl_high_a5, nl_high_umax_v | y = u + a3 u^3 + a5 u^5 at the VGA output (u in V), linear beyond +-umax | VGA transfer, range high |
+| nl_low_a3, nl_low_a5, nl_low_umax_v | the same on the low range | VGA transfer, range low |
+| lp_hz | corner of the demodulator and low-pass | .ac |
+| out_cm_v | output common mode | operating point |
+| noise_nv | input noise density, nV/rtHz | .noise at 5 kHz |
+| offset_uv | residual input offset, uV | chopped run of chain_high |
+| seed, noise_on | noise seed, and 1 or 0 (plusargs +verchop_seed and +verchop_noise override) | |
+
+The model bench (`model` in signoff/verchop.toml, tcl/model_bench.tcl) runs these block
+simulations at its corner through the extracted front end and the other blocks' schematics. The
+VGA is AC-coupled, so its transfer comes from a 5 kHz square at ten amplitudes up to 1.25 times
+full scale, each half period averaged, with the VGA loaded by the demodulator and the low-pass.
+The bench writes params.txt, builds model/model_run.sv (a driver that feeds the model as the chain
+benches feed the transistors) with Verilator, and runs the model with its noise off. gain_err_db
+is the model's chopped gain at +-40 uV minus the transistor run's, and thd_db is the worse of the
+two ranges' THD at full scale (80 uV and 0.8 mV peak) on a coherent record of 2^14 samples over
+0.1024 s. model/verchop_tb.sv checks the model against a hand-written parameter file
+(tests/cases/model_params.txt) in both simulators.
+
 ## Layout
 
 ![front end](doc/frontend_layout.png)
@@ -121,13 +173,21 @@ make test     # measurement tests, then signoff run on signoff/verchop.toml and 
 `make corners` runs every bench at every corner, `make mc SEEDS=20` draws the residual offset over
 fixed mismatch seeds, and `make noise-schematic` gives the noise row on the schematic with the
 estimated wire loads. `make netlist` writes the leaf netlists into build/xschem, and `make caps`
-types out the capacitor arrays again. The targets model, datasheet, thd-long and noise-long are
-not built yet and say so.
+types out the capacitor arrays again.
+
+`make model` runs the model bench at tt and prints its parameters after its figures. `make
+model-check` runs the model's self-checking testbench in Icarus and in Verilator, and `make test`
+runs it before signoff. `make thd-long` runs the model on a full-scale sine of 2^18 samples
+(1.64 s) on both ranges at each corner, and `make noise-long` runs a seeded quiet record of 2^20
+samples (13.1 s) at tt. Both take the parameters of the last `make test` run's model bench, or run
+the model bench with `signoff sim` where there is none, and add their results to
+doc/long_records.rst. `make datasheet` writes [doc/datasheet.md](doc/datasheet.md) and its plots
+from the last `make test` run.
 
 The project needs these tools on the path: `signoff` (the sign-off command; only a run whose last
 line is SIGNOFF PASS is signed off), ngspice, xschem and Magic with the SKY130A kit under
-`$PDK_ROOT`, tclsh with tcllib, and make. `.ci/run` installs the Debian packages and runs
-`make test`.
+`$PDK_ROOT`, Icarus Verilog 13 and Verilator 5, tclsh with tcllib, gnuplot (Debian's
+gnuplot-nox) and make. `.ci/run` installs the Debian packages and runs `make test`.
 
 ## Layout of the repository
 
@@ -135,10 +195,11 @@ line is SIGNOFF PASS is signed off), ngspice, xschem and Magic with the SKY130A 
 |---|---|
 | xschem/ | leaf cells as xschem schematics, with the reasons for the sizes beside the devices |
 | spice/ | the levels frontend, vga and verchop, and the capacitor arrays typed out by scripts/gen_caps.tcl |
-| benches/ | plain ngspice decks; each prints its figures as name = value |
+| benches/ | plain ngspice decks, each printing its figures as name = value, and the model bench's deck pieces in benches/model |
 | tcl/ | measurement procedures (averages over whole periods, corners, loop gain and phase margin) and the scripts that run after each bench |
 | tests/ | tcltest suites, their inputs in tests/cases, and planted faults in tests/faults |
 | signoff/ | the project's configuration, the locked limits and the pending list |
 | layout/ | Magic Tcl scripts that draw the front end and its OTA |
-| scripts/ | capacitor-array writer, finger merge for the extraction, layout picture, test runner |
-| doc/ | design review, design failures and the layout picture |
+| model/ | the real-number SystemVerilog model, its driver, its self-checking testbench and their make rules |
+| scripts/ | capacitor-array writer, finger merge for the extraction, layout picture, test runner, long records, datasheet generator and its gnuplot scripts |
+| doc/ | datasheet and its plots, long records, design review, design failures and the layout picture |
