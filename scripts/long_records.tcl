@@ -186,7 +186,8 @@ proc noise_corner {corner} {
 proc revision {} {
     global root
     if {[catch {exec git -C $root rev-parse --short HEAD} commit]} { return "no git revision" }
-    if {![catch {exec git -C $root status --porcelain --untracked-files=no} changes] && $changes ne ""} {
+    # Generated documents under doc/ don't count as changes to what ran.
+    if {![catch {exec git -C $root status --porcelain --untracked-files=no -- . :!doc} changes] && $changes ne ""} {
         append commit " with uncommitted changes"
     }
     return $commit
