@@ -105,8 +105,8 @@ after 2 s both starts of each sample end within 1.3 mV of each other (departures
 The offset figure is an estimate of the residual offset from mismatch alone; the layout's coupling
 of the phases into the virtual grounds is in the extraction, its mismatch is not.
 
-`.ci/run` on a clean clone (CI=true, an empty HOME) took 30 min 1 s on 8 cores in the last run,
-2026-12-25, with the model bench and its planted fault at three corners each, and gave the same
+`.ci/run` on a clean clone (CI=true, an empty HOME) took 28 min 51 s on 8 cores in the last run,
+2026-12-25 (30 min 1 s in the run before), with the model bench and its planted fault at three corners each, and gave the same
 verchop figures as `make test` in the working tree, row by row. Before the model bench it took
 22 min to 26 min.
 
