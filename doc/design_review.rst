@@ -289,9 +289,10 @@ Open points
 - The power-up reset is timed by its own ramps, so a supply that ramps over 1 ms releases it while
   the supply still rises (rows startup_slow_ramp and startup_slow_ramp_low_supply, pending). A
   supply detector fixed it but cost the simulator its operating point; see Third review.
-- The model's high-range gain reads 0.21 dB below its chopped transistor run at tt, against the
-  0.3 dB of model_gain. Each model stage is one pole at its -3 dB bandwidth, which loses about 2 %
-  at the chopping edges, while the transistor chain's chopped gain stands above its unchopped .ac
-  gain at tt. The in-band group delay of each stage from .ac agrees with its single pole within
-  4 % at ff_hot (scratch .ac deck at 10 kHz and 20 kHz), so the difference lies in how the chain
-  settles at the edges, which one pole a stage does not reproduce. It was not traced further.
+- The model's high-range gain reads 0.21 dB below its chopped transistor run at tt (model bench of
+  the signoff run, front end extracted), against the 0.3 dB of model_gain. Each model stage is one
+  pole at its -3 dB bandwidth, which loses about 2 % at the chopping edges, while the transistor
+  chain's chopped gain stands above its unchopped .ac gain at tt. The in-band group delay of each
+  stage from .ac agrees with its single pole within 4 % at ff_hot (scratch .ac deck at 10 kHz and 20
+  kHz, front end extracted), so the difference lies in how the chain settles at the edges, which one
+  pole a stage does not reproduce. It was not traced further.

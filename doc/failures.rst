@@ -321,7 +321,7 @@ transient of the model's 1 kHz low-pass put about -69 dB into every low bin. THD
 both ranges whatever the fitted nonlinearity, in Icarus and in Verilator alike. The model bench
 now runs 512 samples (3.2 ms, about 20 time constants of the low-pass) longer and analyses the
 last 2^14, and the long THD record drops its first 4096 samples. At tt the bench then read
--94.8 dB on the high range.
+-94.8 dB on the high range (model, ``signoff sim`` of the model bench).
 
 Model too slow in Icarus for the bench
 --------------------------------------
@@ -343,4 +343,5 @@ read -57.7 dB and -62.7 dB. A slip on the PMOS current sources alone (L = 0.35 u
 ss_cold, with the model still within 0.16 dB of its own transistor run. That slip is the planted
 fault tests/faults/vga_output_sources_length.patch. A non-lvt PMOS in the range switch's bank gate
 was tried too and read -88.8 dB at ss_cold. Each was run by ``signoff sim`` of the model bench in
-a patched copy of the project.
+a patched copy of the project, so each THD is the model's, fitted to the VGA's schematic with the
+front end extracted.

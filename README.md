@@ -81,7 +81,7 @@ missing via from the DC elements to the virtual grounds) fails LVS as it should.
 signoff/verchop.toml the planted range-switch fault fails gain_high_typ, and the planted slip of
 the VGA's output current sources drawn at minimum length (tests/faults/vga_output_sources_length.patch)
 fails thd through the model, which reads -38.8 dB at ss_cold and -42.8 dB at ff_hot in a patched
-copy. The noise row on
+copy (`signoff sim` of the model bench, front end extracted). The noise row on
 the schematic with estimated wire loads (`make noise-schematic`, 2026-12-25, default gmin) reads
 16.96 nV/rtHz at tt, 14.28 at ss_cold and 19.64 at ff_hot; with the front end extracted it reads
 17.13, 14.45 and 19.78 (the run above).
