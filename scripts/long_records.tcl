@@ -216,7 +216,7 @@ proc thd_long {} {
     foreach corner $corners {
         if {[catch {thd_corner $corner} result]} {
             puts stderr "thd-long at $corner: $result"
-            lappend lines [format "%-8s %-51s failed" $corner "run failed: [string range $result 0 40]"]
+            lappend lines [format "%-8s %-12s %-12s %-12s %-12s failed" $corner - - - -]
             lappend sources "* $corner failed: $result"
             set failed 1
             continue
