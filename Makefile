@@ -1,11 +1,11 @@
-CELLS := input_chopper frontend_ota vga_ota pseudo_resistor range_switch demodulator lowpass bias powerup_reset reset_switch
-FRONTEND_LEAVES := input_chopper frontend_ota pseudo_resistor reset_switch
+CELLS := input_chopper frontend_ota vga_ota pseudo_resistor range_switch demodulator lowpass bias powerup_reset reset_switch vga_recover fe_recover
+FRONTEND_LEAVES := input_chopper frontend_ota pseudo_resistor reset_switch fe_recover
 CONFIG := signoff/verchop.toml
 CONFIGS := signoff/verchop.toml signoff/frontend.toml
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SEEDS ?= 20
-BENCHES := chain_high chain_low startup cm_step hold rectify noise ac loop_fe loop_vga
+BENCHES := chain_high chain_low startup cm_step hold rectify noise ac loop_fe loop_vga recover
 CORNERS := tt ss_cold ff_hot
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 

@@ -8,7 +8,7 @@ drawn front end alone, OTA loop gain in its feedback network
 .param range_level={vdd} cm_shift=0 cm_step=0 supply_start={vdd}
 .include static_fixture.spice
 
-xfe inp inn outp outn otap otan ph1 ph2 0 vcm_fe vesc ife prb supply 0 frontend
+xfe inp inn outp outn otap otan ph1 ph2 0 rec vcm_fe vesc ife prb supply 0 frontend
 
 * BIAS FEEDS
 iife ife 0 10u
@@ -29,14 +29,14 @@ xln vgl_n outn sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 mult=100 m=100
 vgl_p vgl_p vesc 0
 vgl_n vgl_n vesc 0
 
-* No nodeset: the operating point is found by gmin stepping, and ngspice-45 crashed (signal 11)
-* with a nodeset on outp at every try on the extraction.
-
 .include loop_injection.spice
 
-* levels at the operating point: the virtual grounds, the references and the element bias
+* levels at the two operating points (range low, then high): the virtual grounds, the references, the element bias, and the
+* recovery window's tail against its replica (ref) with its output (rec, low while closed)
 .control
-setplot op1
-echo "levels: xfe_vgp=$&v(xfe.vgp) xfe_vgn=$&v(xfe.vgn) vcm_fe=$&v(vcm_fe) vesc=$&v(vesc) prb=$&v(prb) outp=$&v(outp) outn=$&v(outn)"
+foreach plot op1 op2
+  setplot $plot
+  echo "levels in $plot: range=$&v(range) xfe_vgp=$&v(xfe.vgp) xfe_vgn=$&v(xfe.vgn) vcm_fe=$&v(vcm_fe) vesc=$&v(vesc) prb=$&v(prb) outp=$&v(outp) outn=$&v(outn) tail=$&v(xfe.tail) ref=$&v(xfe.xrec_ref) rec=$&v(rec)"
+end
 .endc
 .end

@@ -7,22 +7,20 @@ front-end OTA loop gain in its feedback network
 .include static_fixture.spice
 
 xbias ibias ife ivga vcm_fe vcm_vga prb supply 0 bias
-xfe inp inn outp outn otap otan ph1 ph2 0 vcm_fe vcm_vga ife prb supply 0 frontend
-xvga outp outn vgop vgon range 0 vcm_vga ivga prb supply 0 vga
+xfe inp inn outp outn otap otan ph1 ph2 0 rec vcm_fe vcm_vga ife prb supply 0 frontend
+xvga outp outn vgop vgon range 0 0 vcm_vga ivga prb supply 0 vga
 xdemod vgop vgon dmp dmn ph1 ph2 supply 0 demodulator
 xlowpass dmp dmn lpp lpn 0 lowpass
 cloadp lpp 0 2p
 cloadn lpn 0 2p
 
-.nodeset v(outp)={0.33 * vdd} v(outn)={0.33 * vdd} v(otap)={0.33 * vdd} v(otan)={0.33 * vdd}
-.nodeset v(vgop)={0.45 * vdd} v(vgon)={0.45 * vdd}
-.nodeset v(xvga.xota.xp)={0.36 * vdd} v(xvga.xota.xn)={0.36 * vdd} v(xvga.xota.tail)={0.45 * vdd + 0.5} v(xvga.xota.nbias)={0.37 * vdd} v(xvga.xota.cmfb)={0.47 * vdd}
-
 .include loop_injection.spice
 
-* virtual grounds at the operating point
+* virtual grounds at the two operating points (range low, then high)
 .control
-setplot op1
-echo "levels: xfe_vgp=$&v(xfe.vgp) xfe_vgn=$&v(xfe.vgn) vcm_fe=$&v(vcm_fe) xvga_vgp=$&v(xvga.vgp) xvga_vgn=$&v(xvga.vgn) vcm_vga=$&v(vcm_vga)"
+foreach plot op1 op2
+  setplot $plot
+  echo "levels in $plot: range=$&v(range) xfe_vgp=$&v(xfe.vgp) xfe_vgn=$&v(xfe.vgn) vcm_fe=$&v(vcm_fe) xvga_vgp=$&v(xvga.vgp) xvga_vgn=$&v(xvga.vgn) vcm_vga=$&v(vcm_vga)"
+end
 .endc
 .end

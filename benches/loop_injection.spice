@@ -8,23 +8,30 @@ iinjn 0 outn dc 0 ac 0
 .control
 set num_threads=1
 alter vd acmag=0
-* An explicit op first: the analysis then starts from it, where its own operating point has
-* been seen to settle in a wrong state of the front-end OTA.
+* OPERATING POINTS
+* The range-low analyses come first. Begun with the pin high, ngspice's gmin stepping failed at
+* ff_hot in the VGA's bench and took its transient start; in this order every operating point of
+* the three loop benches was found by gmin stepping at tt, ss_cold and ff_hot. The explicit op
+* after each change of the pin gives the levels printed below for that pin.
+alter vrange dc=0
 op
+set range_high = "$&v(supply)"
 
-* common mode, range high
+* differential, range low
+alter vinjn acphase=180
+alter iinjn acphase=180
 ac dec 20 10 1g
-wrdata cm_high_v.dat v(otap) v(outp)
+wrdata dm_low_v.dat v(otap) v(outp)
 alter vinjp acmag=0
 alter vinjn acmag=0
 alter iinjp acmag=1
 alter iinjn acmag=1
 ac dec 20 10 1g
-wrdata cm_high_i.dat i(vinjp)
+wrdata dm_low_i.dat i(vinjp)
 
 * differential, range high
-alter vinjn acphase=180
-alter iinjn acphase=180
+alter vrange dc=$range_high
+op
 ac dec 20 10 1g
 wrdata dm_high_i.dat i(vinjp)
 alter vinjp acmag=1
@@ -34,14 +41,15 @@ alter iinjn acmag=0
 ac dec 20 10 1g
 wrdata dm_high_v.dat v(otap) v(outp)
 
-* differential, range low
-alter vrange dc=0
+* common mode, range high
+alter vinjn acphase=0
+alter iinjn acphase=0
 ac dec 20 10 1g
-wrdata dm_low_v.dat v(otap) v(outp)
+wrdata cm_high_v.dat v(otap) v(outp)
 alter vinjp acmag=0
 alter vinjn acmag=0
 alter iinjp acmag=1
 alter iinjn acmag=1
 ac dec 20 10 1g
-wrdata dm_low_i.dat i(vinjp)
+wrdata cm_high_i.dat i(vinjp)
 .endc

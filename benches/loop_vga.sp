@@ -7,23 +7,21 @@ VGA OTA loop gain in its feedback network
 .include static_fixture.spice
 
 xbias ibias ife ivga vcm_fe vcm_vga prb supply 0 bias
-xfe inp inn feop feon feop feon ph1 ph2 0 vcm_fe vcm_vga ife prb supply 0 frontend
-xnetwork feop feon vgp vgn outp outn tapp tapn range 0 vcm_vga prb supply 0 vga_network
-xota vgp vgn otap otan outp outn tapp tapn vcm_vga ivga supply 0 vga_ota
+xfe inp inn feop feon feop feon ph1 ph2 0 rec vcm_fe vcm_vga ife prb supply 0 frontend
+xnetwork feop feon vgp vgn outp outn tapp tapn range 0 0 vcm_vga prb supply 0 vga_network
+xota vgp vgn otap otan outp outn tapp tapn tail vcm_vga ivga supply 0 vga_ota
 xdemod outp outn dmp dmn ph1 ph2 supply 0 demodulator
 xlowpass dmp dmn lpp lpn 0 lowpass
 cloadp lpp 0 2p
 cloadn lpn 0 2p
 
-.nodeset v(feop)={0.33 * vdd} v(feon)={0.33 * vdd}
-.nodeset v(outp)={0.45 * vdd} v(outn)={0.45 * vdd} v(otap)={0.45 * vdd} v(otan)={0.45 * vdd}
-.nodeset v(xota.xp)={0.36 * vdd} v(xota.xn)={0.36 * vdd} v(xota.tail)={0.45 * vdd + 0.5} v(xota.nbias)={0.37 * vdd} v(xota.cmfb)={0.47 * vdd}
-
 .include loop_injection.spice
 
-* virtual grounds at the operating point
+* virtual grounds at the two operating points (range low, then high)
 .control
-setplot op1
-echo "levels: xfe_vgp=$&v(xfe.vgp) xfe_vgn=$&v(xfe.vgn) vcm_fe=$&v(vcm_fe) vgp=$&v(vgp) vgn=$&v(vgn) vcm_vga=$&v(vcm_vga)"
+foreach plot op1 op2
+  setplot $plot
+  echo "levels in $plot: range=$&v(range) xfe_vgp=$&v(xfe.vgp) xfe_vgn=$&v(xfe.vgn) vcm_fe=$&v(vcm_fe) vgp=$&v(vgp) vgn=$&v(vgn) vcm_vga=$&v(vcm_vga)"
+end
 .endc
 .end

@@ -16,8 +16,8 @@ efen fe_outn vcm_fe square 0 {-swing_fe}
 efeh fe_hold vcm_fe shift 0 1
 vfep fe_vgp fe_hold 0
 vfen fe_vgn fe_hold 0
-xfep fe_vgp fe_outn fe_ga vcm_fe prb 0 pseudo_resistor
-xfen fe_vgn fe_outp fe_ga vcm_fe prb 0 pseudo_resistor
+xfep fe_vgp fe_outn fe_ga vcm_fe prb 0 0 pseudo_resistor
+xfen fe_vgn fe_outp fe_ga vcm_fe prb 0 0 pseudo_resistor
 
 * VGA
 * 0.4 V a side at the output; the elements hang from the eighth taps of the CMFB sense string
@@ -30,8 +30,8 @@ xrsn2 cms tapn 0 sky130_fd_pr__res_high_po w=0.35 l=400
 evgh vga_hold vcm_vga shift 0 1
 vvgp vga_vgp vga_hold 0
 vvgn vga_vgn vga_hold 0
-xvgp vga_vgp tapn vga_ga vcm_vga prb 0 pseudo_resistor
-xvgn vga_vgn tapp vga_ga vcm_vga prb 0 pseudo_resistor
+xvgp vga_vgp tapn vga_ga vcm_vga prb 0 0 pseudo_resistor
+xvgn vga_vgn tapp vga_ga vcm_vga prb 0 0 pseudo_resistor
 
 .control
 set num_threads=1

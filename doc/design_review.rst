@@ -279,6 +279,109 @@ cm_step_down run the cm_step bench at every corner. The rising step is met. The 
 at ff_hot (78.03 dB on the schematic, 77.78 dB with the front end extracted). The three attempts to
 mend it are under "Front end lost gain after a falling common-mode step" in Design failures.
 
+Review of the recovery
+----------------------
+
+The design review of the second landed design found that a displaced virtual ground took seconds
+to come back (a 1 ms supply ramp, phases that start after the supply, a bridge common-mode step,
+an overload, a start from ngspice's transient fallback), that the worst chain figures came from
+such solver starts, and that a re-arm in the shared power-up reset would reset both channels of
+the pair. The fix chosen: a recovery cell inside each stage (fe_recover in the drawn front end,
+vga_recover beside the VGA) that watches the input pair's tail against a replica of the pair's own
+fingers, re-arms only its own stage's reset switches, and boosts only its own DC elements; the
+shared powerup_reset is unchanged. Before it was built, one reviewer with the specification and
+the plan alone tried to break it by hand. Runs named below are ``signoff sim`` runs of the bench
+named, with the front end extracted, unless stated otherwise; "the recover run" is the recover
+bench at tt, ss_cold and ff_hot of the signoff run in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - A virtual ground displaced by an event slews back at 0.13 V/s at tt (design review item 16).
+       The recover bench on the landed design read 76.45 dB after the supply ramp at tt and left a
+       virtual ground 0.13 V to 0.18 V from vcm 2 ms after each of its events.
+     - serious
+     - The recovery cells, and the recover bench with its rows recover_gain, recover_gain_low and
+       recover_vg at every corner.
+     - the recover run.
+   * - The worst chain figures came from starts in ngspice's transient fallback (design review item
+       17).
+     - serious
+     - No bench has a ``.nodeset`` any more. A small-signal bench (ac, loop, noise, rectify) fails
+       on a fallback start; a chain bench prints how its operating point was found and fails unless
+       a fallback start is back within 0.1 V of vcm by 2 ms (levels at 1 us, 2 ms and 7.75 ms).
+     - every bench of the signoff run; tests/operating_point.test.
+   * - A re-arm in the shared reset would reset the other channel (design review item 18).
+     - serious
+     - Every window, re-arm and boost sits in the stage that it serves; powerup_reset carries the
+       power-up alone.
+     - spice/frontend.spice and spice/vga.spice, read. The second channel is not built yet.
+   * - A re-arm while a chopped signal is present zeroes the stage on one phase, which leaves the
+       stage's output with a DC step of half the chopped swing; on the VGA at full scale that clips.
+     - serious
+     - A settle interval: after each re-arm the stage's DC elements run boosted for about 0.6 ms
+       (VGA) to 1.5 ms (front end) and fade. The events of the recover bench come with -40 uV at
+       the input, so a re-arm meets a chopped signal.
+     - the recover run (gain after each event, and vga_dc_mv, the VGA output's DC over the last
+       chopping period before each pair; no row).
+   * - Comparators on the VGA outputs would turn an overload, which the capacitors carry and give
+       back, into a re-arm and a stored output DC.
+     - serious
+     - No output comparators: the VGA's window watches its pair's tail alone.
+     - the overload event of the recover run.
+   * - The chopper's 100 ns gaps kick the input pair's tail by 20 mV to 63 mV, close to the window.
+     - minor
+     - The front end's window nodes carry about 0.35 pF each, and the VGA's tail reaches its window
+       through a 2 us RC, so a gap does not open the window.
+     - chain_high and chain_low print the largest level of the front end's window output (rec_fe)
+       and of the VGA's reset line after 1 ms of each run (re-arm levels, no row).
+   * - The front end's re-arm must precede the VGA's, as the power-up reset orders them.
+     - minor
+     - Proposed: the front-end window also boosts the VGA. Built and then taken out: boosted while
+       the front end's output still moved, the VGA stored that excursion as output DC and read
+       -37.6 dB after the rising common-mode step at tt (Design failures, "VGA boosted through a
+       front-end event"). The VGA re-arms from its own window.
+     - the recover run.
+   * - A replica of one narrow finger reads 12 mV to 24 mV low against the pair's tail.
+     - minor
+     - The front-end replica is four fingers of the pair at the current of four fingers, and the
+       VGA's five fingers at the pair's current density.
+     - frontend_loop prints the tail against the replica (tail, ref) at its operating point at
+       each corner.
+   * - An upward common-mode step, or a start with the virtual grounds at 1.12 V, at ss_cold, where
+       the front end has a second state with its outputs at vdd.
+     - minor
+     - No pull-down was needed: the rising step is an event of the recover run at every corner.
+       The reset switches barely conduct near vcm_fe at ss_cold, so the re-arm lasts until the
+       window closes, up to about 0.4 ms (Design failures, "Short re-arm pulse lost a
+       common-mode ramp").
+     - the recover run at ss_cold.
+   * - Inverters whose input rests near their switching point draw their crowbar current for good.
+     - minor
+     - Every gate fed from a slow node is starved by a mirror of a few tenths of a microampere, or
+       has inputs that rest at a rail.
+     - supply_current at every corner.
+
+Cases the reviewer worked through and found safe: a slow common-mode ramp; a window that cannot act
+at low supply, where the power-up reset holds; phases that start late; the falling 0.3 V step; the
+common mode of the fallback states seen; an overload, which moves the tail by only about 12 mV;
+normal chopping, which moves it by less than 8 mV; the operating points of the ac, noise and loop
+benches, where the windows rest closed; the hold bench; the common mode injected by the re-arm,
+tens of microvolts; the VGA's headroom at ss_cold; a window that follows temperature as n Vt, 39 mV
+to 60 mV; 535 uA + 10 uA + 20 uA under the 600 uA row; noise and offset untouched at rest; the
+second channel's independence. Two of these did not hold once built. The reviewer judged the
+operating point unique, since a closed reset cures what opened the window; but a DC path from a
+window to the reset switches, or from a window to the DC elements, lost ngspice's operating point
+at ss_cold and at ff_hot, and both paths now pass through a capacitor (Design failures, "Recovery
+re-arm lost the operating point"). And a re-arm that ends when the window closes leaves the
+virtual grounds at the window's edge when slow and cold, 36 mV to 55 mV from vcm_fe (the recover
+run at ss_cold), which the 0.1 V row allows.
+
 Open points
 -----------
 

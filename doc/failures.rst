@@ -39,6 +39,12 @@ starts from ``.nodeset`` values at the reference levels. The larger gmin puts 1e
 junction, so in simulation a pseudo-resistor reads at most about 4e11 Ohm and the high-pass corner
 reads high.
 
+This entry is history. Once the DC elements were defined, gmin went back to 1e-14 S (entry
+"Virtual grounds held a second state" and the design review's hold at two values of gmin), and
+with the recovery cells every ``.nodeset`` left the benches: each operating point of the chain,
+hold, noise, ac and loop benches is now found by gmin stepping, and the post scripts print how
+(entry "Recovery re-arm lost the operating point").
+
 Front-end OTA held its inputs at the rail
 -----------------------------------------
 
@@ -345,3 +351,98 @@ fault tests/faults/vga_output_sources_length.patch. A non-lvt PMOS in the range 
 was tried too and read -88.8 dB at ss_cold. Each was run by ``signoff sim`` of the model bench in
 a patched copy of the project, so each THD is the model's, fitted to the VGA's schematic with the
 front end extracted.
+
+
+Chain out of its gain row after ordinary events
+-----------------------------------------------
+
+The defined DC elements saturate at a few pA, so a virtual ground that an event displaces comes
+back at about 0.13 V/s at tt. The recover bench (``signoff sim`` at tt and ss_cold, front end
+extracted, before any recovery circuit) read 76.45 dB after the supply ramp with the phases held
+low at tt, and left a virtual ground 0.13 V to 0.18 V from its vcm 2 ms after every one of its six
+events at tt, 0.315 V after the rising common-mode step at ss_cold. Each stage now has a recovery
+cell of its own (fe_recover, vga_recover): a window on the input pair's tail against a replica of
+the pair's own fingers, a re-arm of the stage's reset switches and a settle interval in which the
+DC elements run boosted. The next two entries are the versions that failed on the way.
+
+Recovery re-arm lost the operating point
+----------------------------------------
+
+The first recovery cells held their stage's reset switches closed for as long as the window was
+open, through a NOR with a current-source pull-up. The recover bench met its rows at ss_cold, but
+every bench that starts from an operating point lost it: at ss_cold the operating points of
+loop_fe, loop_vga, hold and chain_high and of frontend_loop on the drawn front end failed gmin and
+source stepping and fell back to ngspice's transient start, which left the front-end outputs at
+4 mV and the virtual grounds at 0.33 V (loop_vga) or 0.51 V (frontend_loop, where pm_fe_drawn then
+found no unity crossing). In an op-only copy of the loop_vga deck with the window's gate on the
+NOR tied to vss, dynamic gmin stepping converged at once. Making both NORs static CMOS, so that
+every node of the path is driven to its resting level by an open device however much gmin loads
+it, still lost loop_fe, loop_vga and frontend_loop at ss_cold. As with the supply detector (entry
+"Operating point lost to the supply detector"), a DC path from a comparator to the reset switches
+is a loop that the stepping cannot follow. The window now reaches the reset only through a
+capacitor (CK in fe_recover, CKH and CKL in vga_recover) as a pulse, so at DC the reset is the
+power-up reset alone, and every one of those operating points is found by gmin stepping. The post
+scripts of the small-signal benches (ac, loop, noise, rectify) now fail on a transient start, and
+the chain benches accept one only if the virtual grounds are back within 0.1 V of vcm by 2 ms.
+
+Short re-arm pulse lost a common-mode ramp
+------------------------------------------
+
+The first pulsed re-arm gave the front end about 5 us of reset each time its window opened. At
+ss_cold its reset switches (pfet_01v8_lvt, with 0.54 V across them at vcm_fe) barely conduct near
+vcm_fe, so the pulse ended with the window still open, and the rest of the 50 us common-mode ramp
+gave no new edge: the rising step left the virtual grounds at 0.85 V, 0.31 V from vcm_fe, 2 ms
+later. At tt and ff_hot the window had opened during the power-up reset, so no edge followed it,
+and the virtual grounds sat at -0.14 V and -0.11 V when the phases started (66.99 dB at ff_hot
+after the ramp). A 25 us to 40 us pulse still left 0.30 V after the rising step at ss_cold. The
+pulse now comes from drive = NOR(inside, por), which also rises when the power-up reset lets go
+with the window open, and lasts up to about 0.4 ms: it ends when the window closes, since drive
+then falls and takes kick down through CK, or when a sink of about 0.1 nA has emptied CK. In a
+scratch copy of the recover deck at ss_cold with the step at 3 ms, the virtual grounds came back to
+36 mV above vcm_fe within 64 us of the step.
+
+Pulse capacitor drawn as one finger shorted its gate
+----------------------------------------------------
+
+CK was first drawn as one nfet_01v8 finger of 8 um by 8 um. The extraction put its gate net
+(drive) on vss, and LVS failed with the devices of drive on the port vss; the cell alone passed its
+own DRC and riser check. Drawn as two fingers of 4 um, the same device extracts as drawn and LVS
+passes. The cause in the single finger was not traced.
+
+VGA boosted through a front-end event
+-------------------------------------
+
+The VGA's settle interval first started also whenever the front end's window opened, so that the
+VGA would settle after the front end as the power-up reset orders them. In the recover run at tt
+the rising common-mode step then read -37.6 dB and the falling one 45.3 dB, with the VGA outputs
+at the rails (vga_dc_mv 1790 mV). The drawn front end turns a 0.3 V common-mode ramp into a
+differential output of up to about 0.15 V that takes about 0.5 ms to settle; the VGA rails while
+it lasts, which on its own is harmless, since the capacitors give the charge back. Boosted in that
+time, the VGA's DC elements moved the charge, and the VGA kept it as output DC after the front end
+had settled. With the front end's window taken off the VGA's interval, a scratch copy of the
+recover deck at tt (step at 3 ms) had the VGA off the rails 0.9 ms after the step and its output
+DC at about 0.16 V 2 ms after it. The VGA's own re-arm pulse was lengthened at the same time from
+about 4 us to up to about 0.2 ms, ending when its window closes, as in the front end.
+
+Loop benches lost their operating point without nodesets
+--------------------------------------------------------
+
+With the nodesets gone from every bench, loop_vga at ff_hot failed gmin and source stepping and
+took ngspice's transient start, which left the front-end virtual grounds at 1.24 V and vcm_vga at
+0.77 V against 0.89 V; its post script now refuses such a start. The landed design without its
+nodesets did the same in loop_fe and loop_vga at ff_hot (a scratch copy of the landed tree), so the
+recovery cells did not cause it. A larger gmin factor, more gmin and source steps, a larger
+iteration limit and the KLU solver each still fell back. An rshunt of 1e15 Ohm on every node cured
+ff_hot and lost ss_cold in the noise, ac, loop_fe and hold benches, so it was not kept. A DC sweep of
+the supply from 0.3 V to 1.98 V reached the proper state at every step, so the state is there to
+be found. The loop benches now run their range-low analyses first: in that order every operating
+point of loop_fe, loop_vga and frontend_loop was found by gmin stepping at tt, ss_cold and ff_hot.
+
+Narrow long NMOS stopped the recover run at its first step
+----------------------------------------------------------
+
+The VGA's pulse sinks were first drawn as nfet_01v8 of W = 0.42 um and L = 20 um. The recover run
+at ss_cold, which starts from its initial conditions, then failed at its first time point ("Timestep
+too small; initial timepoint") at every step size tried. With the same sinks at L = 8 um it runs.
+The cause inside the model was not traced.
+

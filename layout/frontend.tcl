@@ -6,7 +6,7 @@ file mkdir $out
 # A leaf is redrawn when its .mag is missing or older than its script or layout/wiring.tcl. The
 # OTA script finds build/layout from the working directory, so every leaf is drawn from the root.
 cd $root
-foreach leaf {frontend_ota frontend_caps input_chopper reset_switch pseudo_resistor} {
+foreach leaf {frontend_ota frontend_caps input_chopper reset_switch pseudo_resistor fe_recover} {
     set script [file join $root layout $leaf.tcl]
     set mag [file join $out $leaf.mag]
     set wiring [file join $root layout wiring.tcl]
@@ -28,6 +28,7 @@ proc size_of {cell} {
 lassign [size_of frontend_caps] array_length array_depth
 lassign [size_of input_chopper] chopper_width chopper_height
 lassign [size_of reset_switch] reset_width
+lassign [size_of fe_recover] recover_width recover_height
 
 file delete -force frontend.mag
 load frontend
@@ -41,7 +42,7 @@ proc drop {x y_from y_to} {
     via23 $x $y_to
 }
 
-set port_order {inp inn outp outn otap otan ph1 ph2 rst vcm vesc ib prb vdd vss}
+set port_order {inp inn outp outn otap otan ph1 ph2 rst rec vcm vesc ib prb vdd vss}
 
 proc pin {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
@@ -107,7 +108,10 @@ set reset_rst_tap 1.5
 set element_vss_tap 30.0
 
 set y_bottom -121.2
+set y_recover_top [expr {$y_bottom - 1.0}]
+set y_jog [expr {$y_bottom - 0.5}]
 set y_band_vdd 57.9
+set y_boost 58.8
 set y_rst 59.4
 set y_vcm 60.4
 set y_prb 61.4
@@ -133,11 +137,14 @@ place xrstp reset_switch 0 [expr {-$x_reset}] $y_row
 place xrstn reset_switch h $x_reset $y_row
 place xprp pseudo_resistor 0 [expr {-$x_element}] $y_row
 place xprn pseudo_resistor h $x_element $y_row
+place xrec fe_recover 0 [expr {-$recover_width / 2.0}] [expr {$y_recover_top - $recover_height}]
 
 # SUPPLY TRUNKS
+lassign [pin_at xrec vdd] x y_recover_vdd
+lassign [pin_at xrec vss] x y_recover_vss
 foreach side {-1 1} {
-    vertical metal4 [expr {$side * $x_vss}] [expr {$y_bottom + 1.0}] [expr {$y_chopper_top - 0.5}] 2.0
-    vertical metal4 [expr {$side * $x_vdd}] $y_band_vdd [expr {$y_chopper + 0.5}] 2.0
+    vertical metal4 [expr {$side * $x_vss}] $y_recover_vss [expr {$y_chopper_top - 0.5}] 2.0
+    vertical metal4 [expr {$side * $x_vdd}] $y_recover_vdd [expr {$y_chopper + 0.5}] 2.0
 }
 
 # OTA ground below the cell
@@ -223,7 +230,7 @@ foreach side {-1 1} element {xprp xprn} y_out [list $y_outn $y_outp] {
     via12 $x_stack $y_b
     drop $x_stack $y_b $y_out
 
-    foreach port {vcm ga nbias} line [list $y_vcm $y_prga $y_prb] {
+    foreach port {vcm ga nbias boost} line [list $y_vcm $y_prga $y_prb $y_boost] {
         lassign [pin_at $element $port] x y
         vertical metal2 $x $y [expr {$y_row - 0.6}] 0.26
         drop $x [expr {$y_row - 0.6}] $line
@@ -235,11 +242,18 @@ foreach side {-1 1} element {xprp xprn} y_out [list $y_outn $y_outp] {
 }
 
 # BAND LINES
-# rst, vcm and prb run on past the far riser, so each virtual ground crosses the same lines.
+# The stage reset, boost and ib reach the recovery cell down the right edge, vcm down the left.
+set x_boost_riser 121.0
+set x_reset_riser 123.0
+set x_ib_riser 124.0
+set x_vcm_riser -124.0
+# The stage reset, vcm and prb run on past the far riser, so each virtual ground crosses the same lines.
 lassign [pin_at xota inn] x_riser
 set x_crossing [expr {$x_riser + 2.5}]
 lassign [pin_at xprp ga] x_prga
-horizontal metal2 $y_rst [expr {-$x_edge + 0.25}] $x_crossing
+horizontal metal2 $y_rst [expr {-$x_edge + 0.25}] $x_reset_riser
+lassign [pin_at xprp boost] x_boost_left
+horizontal metal2 $y_boost $x_boost_left $x_boost_riser 0.3
 horizontal metal2 $y_vcm [expr {-$x_vcm}] $x_crossing
 horizontal metal2 $y_prb [expr {-$x_crossing}] [expr {$x_edge - 0.25}]
 horizontal metal2 $y_prga $x_prga [expr {-$x_prga}]
@@ -329,6 +343,49 @@ foreach side {-1 1} phase {ph1 ph2} {
     }
 }
 
+# RECOVERY CELL
+# Its rails join the trunks, and its signals come down on metal4 and in on its tracks.
+foreach y [list $y_recover_vdd $y_recover_vss] x_trunk [list $x_vdd $x_vss] {
+    horizontal metal3 $y [expr {-$x_trunk}] $x_trunk 1.0
+    foreach side {-1 1} { via34 [expr {$side * $x_trunk}] $y }
+}
+
+proc descend {x y_from y_to} {
+    via23 $x $y_from
+    via34 $x $y_from
+    vertical metal4 $x $y_from $y_to 0.3
+    via34 $x $y_to
+    via23 $x $y_to
+}
+
+lassign [pin_at xota ib] x y_ota_ib
+foreach port {boost reset ib} x_riser [list $x_boost_riser $x_reset_riser $x_ib_riser] \
+        y_from [list $y_boost $y_rst $y_ota_ib] {
+    lassign [pin_at xrec $port] x y
+    descend $x_riser $y_from $y
+    horizontal metal2 $y $x $x_riser 0.3
+}
+lassign [pin_at xrec vcm] x y
+descend $x_vcm_riser $y_ota_vcm $y
+horizontal metal2 $y $x_vcm_riser $x 0.3
+
+# The tail leaves the OTA at its axis and drops to the cell's right edge over the gap below the OTA.
+lassign [pin_at xota tail] x_tail y_tail
+lassign [pin_at xrec tail] x_tail_pin y_tail_pin
+via23 $x_tail $y_tail
+via34 $x_tail $y_tail
+vertical metal4 $x_tail $y_tail $y_jog 0.4
+horizontal metal4 $y_jog $x_tail $x_tail_pin 0.4
+vertical metal4 $x_tail_pin $y_jog $y_tail_pin 0.4
+via34 $x_tail_pin $y_tail_pin
+via23 $x_tail_pin $y_tail_pin
+
+foreach port {por window} name {rst rec} {
+    lassign [pin_at xrec $port] x y
+    horizontal metal2 $y [expr {-$x_edge + 0.2}] $x 0.3
+    pin $name metal2 [expr {-$x_edge}] [expr {$y - 0.2}] [expr {-$x_edge + 0.4}] [expr {$y + 0.2}]
+}
+
 # PORTS
 lassign [pin_at xota outp] x y
 pin otap metal2 [expr {-$x_edge}] [expr {$y - 0.2}] [expr {-$x_edge + 0.4}] [expr {$y + 0.2}]
@@ -338,7 +395,6 @@ pin otan metal2 [expr {$x_edge - 0.4}] [expr {$y - 0.2}] $x_edge [expr {$y + 0.2
 pin outn metal2 [expr {$x_edge - 0.4}] [expr {$y + 1.8}] $x_edge [expr {$y + 2.2}]
 pin inp metal2 [expr {-$x_edge}] [expr {$y_chopper_inp - 0.25}] [expr {-$x_edge + 0.5}] [expr {$y_chopper_inp + 0.25}]
 pin inn metal2 [expr {-$x_edge}] [expr {$y_chopper_inn - 0.25}] [expr {-$x_edge + 0.5}] [expr {$y_chopper_inn + 0.25}]
-pin rst metal2 [expr {-$x_edge}] [expr {$y_rst - 0.25}] [expr {-$x_edge + 0.5}] [expr {$y_rst + 0.25}]
 foreach net {vcm vesc} {
     lassign [pin_at xota $net] x y
     pin $net metal2 [expr {-$x_edge}] [expr {$y - 0.2}] [expr {-$x_edge + 0.4}] [expr {$y + 0.2}]

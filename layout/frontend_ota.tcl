@@ -17,7 +17,7 @@ proc stack {x y top} {
     if {$top >= 4} { via34 $x $y }
 }
 
-set port_order {inp inn outp outn senp senn vcm vesc ib vdd vss}
+set port_order {inp inn outp outn senp senn vcm vesc ib tail vdd vss}
 
 proc pin {name layer x y} {
     rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
@@ -506,6 +506,7 @@ foreach x [list [res_end $x_xr3 -1] [res_end $x_xr5 1]] side {-1 1} port {senp s
 pin inp metal4 [expr {-$x_input}] [expr {$y_top - 0.2}]
 pin inn metal4 $x_input [expr {$y_top - 0.2}]
 pin ib metal2 [expr {$x_edge - 0.2}] $y_ib
+pin tail metal2 0 $y_tail
 pin vdd metal3 -103.5 [expr {$y_top - 0.2}]
 pin vss metal3 -117 [expr {$y_bot + 0.2}]
 

@@ -80,6 +80,8 @@ set x_sink [expr {($x_replica_a + $x_replica_b) / 2.0}]
 set y_replica [expr {$rail + 0.4 + $replica_well_y}]
 set y_element [expr {$y_replica + $replica_well_y + $well_space + $element_well_y}]
 set y_sink [expr {$rail + 0.5 + $sink_ring_y}]
+set y_boost [expr {$y_sink + 2 * $sink_ring_y}]
+set x_boost [expr {$x_sink + 1.5}]
 set y_side [expr {$y_element + $element_diff}]
 
 # ELEMENTS
@@ -144,6 +146,19 @@ rect m2 [expr {$x_sink - 0.13}] 0 [expr {$x_sink + 0.13}] [expr {$y_sink - $sink
 # guard ring to the rail
 rect m1 [expr {$x_sink + 1.0}] $rail [expr {$x_sink + 3.0}] [expr {$y_sink - $sink_ring_y}]
 
+# BOOST SINKS
+# The same pair stacked on the sinks, the two guard rings sharing a side.
+place nfet_01v8 $x_sink $y_boost w $sink_w l $sink_l nf 1 m 2 viagb 100
+set y_boost_a [expr {$y_boost + $sink_pitch / 2.0}]
+set y_boost_b [expr {$y_boost - $sink_pitch / 2.0}]
+rect li [expr {$x_sink + $sink_pad - 0.085}] [expr {$y_boost_a - 0.1}] [expr {$x_sink + $sink_ring + 0.085}] [expr {$y_boost_a + 0.1}]
+rect li [expr {$x_sink - $sink_ring - 0.085}] [expr {$y_boost_b - 0.1}] [expr {$x_sink - $sink_pad + 0.085}] [expr {$y_boost_b + 0.1}]
+rect m1 [expr {$x_replica_a + $replica_pad}] [expr {$y_boost_a - 0.15}] [expr {$x_sink - $sink_pad + 0.115}] [expr {$y_boost_a + 0.15}]
+rect m1 [expr {$x_sink + $sink_pad - 0.115}] [expr {$y_boost_b - 0.15}] [expr {$x_replica_b - $replica_pad}] [expr {$y_boost_b + 0.15}]
+rect m1 [expr {$x_sink - 0.2}] [expr {$y_boost - 0.2}] [expr {$x_sink + 0.2}] [expr {$y_boost + 0.2}]
+via1 $x_boost [expr {$y_boost - $sink_gate}]
+rect m2 [expr {$x_boost - 0.13}] 0 [expr {$x_boost + 0.13}] [expr {$y_boost - $sink_gate}]
+
 # BOTTOM PORTS
 set x_ga [expr {$x_replica_a + $replica_pad}]
 set y_ga [expr {$bar_bottom + 0.115}]
@@ -162,7 +177,8 @@ pin b 2 m1 [expr {$width - 0.3}] [expr {$y_side - 0.15}] $width [expr {$y_side +
 pin ga 3 m2 [expr {$x_ga - 0.13}] 0 [expr {$x_ga + 0.13}] 0.3
 pin vcm 4 m2 [expr {$x_replica_a - 0.13}] 0 [expr {$x_replica_a + 0.13}] 0.3
 pin nbias 5 m2 [expr {$x_sink - 0.13}] 0 [expr {$x_sink + 0.13}] 0.3
-pin vss 6 m1 0 0 0.3 $rail
+pin boost 6 m2 [expr {$x_boost - 0.13}] 0 [expr {$x_boost + 0.13}] 0.3
+pin vss 7 m1 0 0 0.3 $rail
 
 # CHECK AND WRITE
 select top cell

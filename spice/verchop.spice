@@ -1,8 +1,8 @@
 .subckt verchop inp inn outp outn ph1 ph2 range ibias vdd vss
 xbias ibias ife ivga vcm_fe vcm_vga prb vdd vss bias
 xpor rst_fe rst_vga vdd vss powerup_reset
-xfe inp inn feop feon feop feon ph1 ph2 rst_fe vcm_fe vcm_vga ife prb vdd vss frontend
-xvga feop feon vgop vgon range rst_vga vcm_vga ivga prb vdd vss vga
+xfe inp inn feop feon feop feon ph1 ph2 rst_fe rec_fe vcm_fe vcm_vga ife prb vdd vss frontend
+xvga feop feon vgop vgon range rst_vga rec_fe vcm_vga ivga prb vdd vss vga
 xdemod vgop vgon dmp dmn ph1 ph2 vdd vss demodulator
 xlp dmp dmn outp outn vss lowpass
 

@@ -2,17 +2,28 @@ package require Tcl 8.6
 
 namespace eval measure {
     namespace export *
+
+    # chopping periods of a plateau that settle, that are averaged, and that the ripple spans
+    variable settle_periods 4
+    variable average_periods 8
+    variable ripple_periods 3
 }
 
 # TABLES
 
-# Reads a whitespace table of numbers, as ngspice's wrdata writes it. Every row must have the
-# same count of columns, and a row that is not numbers fails the read.
-proc measure::read_table {path {columns 0}} {
-    if {![file readable $path]} { error "measure: no data file $path" }
+# The whole text of a file, which must be there; what names the file in the error.
+proc measure::read_text {path what} {
+    if {![file readable $path]} { error "measure: no $what $path" }
     set handle [open $path r]
     set text [read $handle]
     close $handle
+    return $text
+}
+
+# Reads a whitespace table of numbers, as ngspice's wrdata writes it. Every row must have the
+# same count of columns, and a row that is not numbers fails the read.
+proc measure::read_table {path {columns 0}} {
+    set text [read_text $path "data file"]
     set rows {}
     set number 0
     foreach line [split $text \n] {
@@ -77,6 +88,39 @@ proc measure::period_average {times values start period count} {
         error "measure: need a positive period and a whole count of periods"
     }
     return [window_average $times $values $start [expr {$start + $period * $count}]]
+}
+
+# The samples of a waveform from the one at or before start to the one at or after stop, so that a
+# window between samples keeps its ends, as {times values}.
+proc measure::slice {times values start stop} {
+    if {[llength $times] != [llength $values]} { error "measure: times and values differ in length" }
+    set first [expr {max(0, [lsearch -bisect -real -increasing $times $start])}]
+    set last [lsearch -bisect -real -increasing $times $stop]
+    if {$last >= 0 && $last < [llength $times] - 1 && [lindex $times $last] < $stop} { incr last }
+    return [list [lrange $times $first $last] [lrange $values $first $last]]
+}
+
+# Value of a sampled waveform at a time, linear between the samples around it.
+proc measure::value_at {times values time} {
+    lassign [slice $times $values $time $time] near_times near_values
+    if {[llength $near_times] == 0 || [lindex $near_times 0] > $time || [lindex $near_times end] < $time} {
+        error "measure: $time lies outside the record"
+    }
+    lassign $near_times left right
+    lassign $near_values left_value right_value
+    if {[llength $near_times] == 1 || $right == $left} { return [expr {double($left_value)}] }
+    return [expr {$left_value + ($right_value - $left_value) * ($time - $left) / ($right - $left)}]
+}
+
+# Peak-to-peak of a sampled waveform over [start, stop], with the ends interpolated.
+proc measure::peak_to_peak {times values start stop} {
+    if {$stop <= $start} { error "measure: empty window $start to $stop" }
+    set levels [list [value_at $times $values $start] [value_at $times $values $stop]]
+    lassign [slice $times $values $start $stop] window_times window_values
+    foreach time $window_times value $window_values {
+        if {$time > $start && $time < $stop} { lappend levels $value }
+    }
+    return [expr {[tcl::mathfunc::max {*}$levels] - [tcl::mathfunc::min {*}$levels]}]
 }
 
 # CHOPPED GAIN AND OFFSET
@@ -280,11 +324,12 @@ proc measure::plateau {times input level tolerance} {
 }
 
 # Output average over the last count periods of the plateau at level. The plateau must leave at
-# least settle periods before that window.
+# least settle periods before that window, less a twentieth of a period for the input's own edges
+# and the sampling of the record.
 proc measure::plateau_average {times input output level tolerance period count settle} {
     lassign [plateau $times $input $level $tolerance] start end
     set window_start [expr {$end - $count * $period}]
-    if {$window_start < $start + $settle * $period} {
+    if {$window_start < $start + ($settle - 0.05) * $period} {
         error "measure: the plateau at $level is too short to settle and average"
     }
     return [window_average $times $output $window_start $end]
@@ -321,20 +366,188 @@ proc measure::zero_crossing {xs ys} {
 
 # CHAIN FIGURES
 
-# Chopped gain and offset from a plateau record at zero, +step and -step of the input, each plateau
-# averaged over its last eight chopping periods after at least four to settle.
-proc measure::chain_figures {times input output clock} {
-    set periods 8
-    set settle_periods 4
-    set period [clock_period $times $clock]
+# Half the span of an input that steps between +step and -step.
+proc measure::half_span {input} {
     set step [expr {0.5 * ([tcl::mathfunc::max {*}$input] - [tcl::mathfunc::min {*}$input])}]
     if {$step <= 0} { error "measure: the input never leaves its first level" }
-    set tolerance [expr {1e-3 * $step}]
-    foreach {name level} [list zero 0.0 positive $step negative [expr {-$step}]] {
-        set average($name) [plateau_average $times $input $output $level $tolerance $period $periods $settle_periods]
+    return $step
+}
+
+# Chopped gain in dB from the plateaus at +step and -step of the input between start and stop,
+# where step is half the input's span inside that window. Each plateau is averaged over its last
+# eight chopping periods after at least four to settle.
+proc measure::pair_gain_db {times input output period start stop} {
+    variable settle_periods
+    variable average_periods
+    lassign [slice $times $input $start $stop] window_times window_input
+    lassign [slice $times $output $start $stop] - window_output
+    set inside {}
+    foreach time $window_times value $window_input {
+        if {$time >= $start && $time <= $stop} { lappend inside $value }
     }
-    set gain_db [chopped_gain_db $average(positive) $average(negative) $step]
-    return [dict create gain_db $gain_db offset_uv [offset_uv $average(zero) $gain_db]]
+    if {[llength $inside] < 2} { error "measure: the record holds no pair between $start and $stop" }
+    set step [half_span $inside]
+    set tolerance [expr {1e-3 * $step}]
+    foreach {name level} [list positive $step negative [expr {-$step}]] {
+        set average($name) [plateau_average $window_times $window_input $window_output $level $tolerance \
+            $period $average_periods $settle_periods]
+    }
+    return [chopped_gain_db $average(positive) $average(negative) $step]
+}
+
+# Chopped gain, offset and ripple from a plateau record at zero, +step and -step of the input. The
+# ripple is the output's peak-to-peak over the last three chopping periods of the zero plateau.
+proc measure::chain_figures {times input output clock} {
+    variable settle_periods
+    variable average_periods
+    variable ripple_periods
+    set period [clock_period $times $clock]
+    set gain_db [pair_gain_db $times $input $output $period [lindex $times 0] [lindex $times end]]
+    set tolerance [expr {1e-3 * [half_span $input]}]
+    set zero [plateau_average $times $input $output 0.0 $tolerance $period $average_periods $settle_periods]
+    lassign [plateau $times $input 0.0 $tolerance] - zero_end
+    set ripple [peak_to_peak $times $output [expr {$zero_end - $ripple_periods * $period}] $zero_end]
+    return [dict create gain_db $gain_db offset_uv [offset_uv $zero $gain_db] ripple_pp_v $ripple]
+}
+
+# RECOVERY EVENTS
+
+# Events as the recover bench writes them, a line each: name, time, the time at which the virtual
+# grounds are read, and the end of the pair of plateaus that follows. Returned as a list of dicts.
+proc measure::read_events {path} {
+    set text [read_text $path "event file"]
+    set events {}
+    set names {}
+    foreach line [split $text \n] {
+        if {[string trim $line] eq ""} continue
+        if {[llength $line] != 4 || ![regexp {^[a-z_]+$} [lindex $line 0]]} {
+            error "measure: $path has a garbled line: $line"
+        }
+        lassign $line name time settled end
+        foreach value [list $time $settled $end] {
+            if {![string is double -strict $value]} { error "measure: $path has a garbled line: $line" }
+        }
+        if {!($time < $settled && $settled < $end)} { error "measure: event $name is out of order: $line" }
+        if {$name in $names} { error "measure: event $name appears twice in $path" }
+        lappend names $name
+        lappend events [dict create name $name time $time settled $settled end $end]
+    }
+    if {[llength $events] == 0} { error "measure: $path holds no event" }
+    return $events
+}
+
+# The largest magnitude of the departures of levels from their references, taken pair by pair.
+proc measure::worst_departure {levels references} {
+    if {[llength $levels] == 0 || [llength $levels] != [llength $references]} {
+        error "measure: levels and references do not pair up"
+    }
+    set worst 0.0
+    foreach level $levels reference $references {
+        if {![string is double -strict $level] || ![string is double -strict $reference]
+                || $level != $level || $reference != $reference} {
+            error "measure: level $level or reference $reference is not a number"
+        }
+        set worst [expr {max($worst, abs($level - $reference))}]
+    }
+    return $worst
+}
+
+# OPERATING POINTS
+
+# How ngspice reached the operating point of each analysis in a run log, in order: direct, gmin,
+# source or transient (its fallback), uic for an analysis that skipped it, and failed.
+proc measure::operating_points {text} {
+    set starts [regexp -all -indices -inline -line {^Doing analysis at TEMP} $text]
+    if {[llength $starts] == 0} { error "measure: the log shows no analysis" }
+    set methods {}
+    foreach start $starts next [lrange $starts 1 end] {
+        set last [expr {$next eq "" ? [string length $text] : [lindex $next 0] - 1}]
+        set section [string range $text [lindex $start 0] $last]
+        if {[string match "*skipped by 'uic'*" $section]} {
+            lappend methods uic
+        } elseif {[string match "*Transient op started*" $section]} {
+            lappend methods [expr {[string match "*Transient op finished successfully*" $section] ? "transient" : "failed"}]
+        } elseif {[string match -nocase "*starting source stepping*" $section]} {
+            lappend methods [expr {[string match -nocase "*source stepping completed*" $section] ? "source" : "failed"}]
+        } elseif {[regexp -nocase {starting (dynamic |true |spice3 )?gmin stepping} $section]} {
+            lappend methods [expr {[regexp -nocase {gmin stepping completed} $section] ? "gmin" : "failed"}]
+        } else {
+            lappend methods direct
+        }
+    }
+    return $methods
+}
+
+# Readable lines for the operating points of a run log, one for each run of analyses that reached
+# theirs the same way. A failed operating point is an error.
+proc measure::operating_point_lines {methods} {
+    set words [dict create direct "found directly" gmin "found by gmin stepping" \
+        source "found by source stepping" transient "from the transient fallback" \
+        uic "none, the analysis starts from its initial conditions (uic)"]
+    if {[llength $methods] == 0} { error "measure: no analysis to report" }
+    if {[llength $methods] == 1} {
+        if {![dict exists $words $methods]} { error "measure: the analysis found no operating point" }
+        return [list "operating point: [dict get $words $methods]"]
+    }
+    set lines {}
+    set count [llength $methods]
+    set first 0
+    for {set index 0} {$index < $count} {incr index} {
+        set method [lindex $methods $index]
+        if {![dict exists $words $method]} { error "measure: analysis [expr {$index + 1}] found no operating point" }
+        if {$index + 1 < $count && [lindex $methods $index+1] eq $method} continue
+        if {$first == $index} {
+            set heading "operating point of analysis [expr {$index + 1}]"
+        } else {
+            set joint [expr {$index == $first + 1 ? "and" : "to"}]
+            set heading "operating points of analyses [expr {$first + 1}] $joint [expr {$index + 1}]"
+        }
+        lappend lines "$heading: [dict get $words $method]"
+        set first [expr {$index + 1}]
+    }
+    return $lines
+}
+
+# Prints how each analysis of the run in folder reached its operating point, from ngspice's log,
+# and returns the methods.
+proc measure::report_operating_points {folder} {
+    set text [read_text [file join $folder run.log] "run log"]
+    set methods [operating_points $text]
+    foreach line [operating_point_lines $methods] { puts $line }
+    return $methods
+}
+
+# The worst departure of the chain's virtual grounds from their vcm in the line "levels at <at>:"
+# of a run log, which the chain benches echo.
+proc measure::level_departure {text at} {
+    set pattern "(?n)^levels at [string map {. \\.} $at]: (.*)$"
+    if {![regexp $pattern $text -> line]} { error "measure: the log has no levels at $at" }
+    set levels [dict create]
+    foreach pair [split [string trim $line]] {
+        if {![regexp {^(\w+)=(\S+)$} $pair -> name value] || ![string is double -strict $value] || $value != $value} {
+            error "measure: unreadable level '$pair' at $at"
+        }
+        dict set levels $name $value
+    }
+    set worst 0.0
+    foreach {node reference} {fe_vgp vcm_fe fe_vgn vcm_fe vga_vgp vcm_vga vga_vgn vcm_vga} {
+        if {![dict exists $levels $node] || ![dict exists $levels $reference]} {
+            error "measure: no $node or $reference in the levels at $at"
+        }
+        set worst [expr {max($worst, abs([dict get $levels $node] - [dict get $levels $reference]))}]
+    }
+    return $worst
+}
+
+# As report_operating_points, for a bench whose figures are small-signal ones at its operating
+# point: a state from ngspice's transient fallback is one the circuit was not brought to, and no
+# later part of the run can show that it recovers, so it is an error.
+proc measure::require_solved_operating_points {folder} {
+    set methods [report_operating_points $folder]
+    if {"transient" in $methods} {
+        error "measure: an operating point came from ngspice's transient fallback, so no small-signal figure is read from it"
+    }
+    return $methods
 }
 
 # HALF PERIODS
@@ -350,11 +563,7 @@ proc measure::half_period_averages {times values start period count} {
     for {set index 0} {$index < $count} {incr index} {
         set left [expr {$start + $index * $half}]
         set right [expr {$left + $half}]
-        # samples that bracket the window
-        set first [expr {max(0, [lsearch -bisect -real -increasing $times $left])}]
-        set last [lsearch -bisect -real -increasing $times $right]
-        if {$last < [llength $times] - 1 && [lindex $times $last] < $right} { incr last }
-        lappend averages [window_average [lrange $times $first $last] [lrange $values $first $last] $left $right]
+        lappend averages [window_average {*}[slice $times $values $left $right] $left $right]
     }
     return $averages
 }

@@ -77,13 +77,14 @@ proc control_settings {settings} {
 }
 
 # Runs a deck in batch in the run folder. Its log must hold no error and every record it names
-# must be written afresh.
+# must be written afresh. ngspice's output is line-buffered, as in signoff's own runs, so that its
+# notes on the operating point stand in the log after the analysis that they belong to.
 proc run_ngspice {name records} {
     global folder
     foreach record $records { file delete -force [file join $folder $record] }
     set log [file join $folder $name.log]
     set start [clock milliseconds]
-    if {[catch {exec -ignorestderr ngspice -b [file join $folder $name.sp] >& $log} message]} {
+    if {[catch {exec -ignorestderr stdbuf -oL ngspice -b [file join $folder $name.sp] >& $log} message]} {
         error "ngspice $name.sp failed ($message), see $log"
     }
     set text [read_text $log]
@@ -95,6 +96,7 @@ proc run_ngspice {name records} {
         if {![file exists [file join $folder $record]]} { error "ngspice $name.sp wrote no $record" }
     }
     puts "ran ngspice -b $name.sp ([elapsed $start] s)"
+    foreach line [measure::operating_point_lines [measure::operating_points $text]] { puts "$name.sp, $line" }
     return $text
 }
 

@@ -1,5 +1,7 @@
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
+measure::require_solved_operating_points $env(SIGNOFF_DIR)
+
 # Each case has a voltage-injection record (frequency, v(ota side), v(loaded side)) and a
 # current-injection record (frequency, i of the series source), all complex, 1 A injected.
 proc case_margin {folder case} {

@@ -1,5 +1,7 @@
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
+measure::require_solved_operating_points $env(SIGNOFF_DIR)
+
 # Input-referred noise of each device at the one frequency of the run, largest first. The record is
 # ngspice's "print all" of the noise1 plot; contributions are output densities in V/rtHz.
 proc device_contributions {path} {

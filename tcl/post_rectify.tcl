@@ -1,5 +1,7 @@
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
+measure::require_solved_operating_points $env(SIGNOFF_DIR)
+
 # Record: held offset of the virtual grounds from vcm, then the mean current that the elements of
 # the front end and of the VGA drive into their virtual grounds at that offset.
 set rows [measure::read_table [file join $env(SIGNOFF_DIR) rectify.dat] 3]

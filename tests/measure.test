@@ -227,69 +227,49 @@ test plateau-short {a plateau too short to settle fails} -body {
     measure::plateau_average {0 1 2 3 4 5} {0 0 0 0 0 0} {0 0 0 0 0 0} 0.0 1e-6 1.0 4 2
 } -returnCodes error -match glob -result {*too short*}
 
-# CHAIN RECORD
-
-# Writes a chain record as the chain benches do: time, output, time, vd, time, ph1. The output is
-# gain times (vd + offset) behind the chopping ripple of an OTA offset.
-proc write_chain_record {folder gain offset} {
-    set handle [open [file join $folder chain.dat] w]
-    for {set index 0} {$index <= 15602} {incr index} {
-        set time [expr {$index * 0.5e-6}]
-        set vd [expr {$time < 2.6e-3 ? 0.0 : ($time < 5.2e-3 ? 40e-6 : -40e-6)}]
-        set clock [expr {fmod($time, 200e-6) < 99.9e-6 ? 1.8 : 0.0}]
-        set ripple [expr {fmod($time, 200e-6) < 100e-6 ? 2e-3 : -2e-3}]
-        set output [expr {$gain * ($vd + $offset) + $ripple}]
-        puts $handle "$time $output $time $vd $time $clock"
+# Twelve 200 us periods sampled every microsecond, the input at level from the sample at edge on.
+proc twelve_periods {edge} {
+    set times {}
+    set input {}
+    for {set index 0} {$index <= 2400} {incr index} {
+        lappend times [expr {$index * 1e-6}]
+        lappend input [expr {$index < $edge ? 0.0 : 1.0}]
     }
-    close $handle
+    return [list $times $input]
 }
 
-proc run_post_chain {folder} {
-    set env_copy [array get ::env]
-    set ::env(SIGNOFF_DIR) $folder
-    set code [catch {exec [info nameofexecutable] [file join [file dirname [file normalize [info script]]] .. tcl post_chain.tcl]} result]
-    array set ::env $env_copy
-    return [list $code $result]
-}
+test plateau-edge {twelve periods less the input's 1 us edge still settle and average} -body {
+    lassign [twelve_periods 1] times input
+    measure::plateau_average $times $input $input 1.0 1e-6 200e-6 8 4
+} -result 1.0
 
-test post-chain-known {80 dB and 3 uV come back from a synthetic record} -setup {
-    set folder [makeDirectory chain_known]
-    write_chain_record $folder 1e4 3e-6
-} -body {
-    lassign [run_post_chain $folder] code result
-    regexp {gain_db = ([-0-9.e]+)} $result -> gain
-    regexp {offset_uv = ([-0-9.e]+)} $result -> offset
-    list $code [near $gain 80.0 0.01] [near $offset 3.0 0.05]
-} -cleanup {
-    removeDirectory chain_known
-} -result {0 1 1}
+test plateau-edge-short {twelve periods less 20 us are too short} -body {
+    lassign [twelve_periods 20] times input
+    measure::plateau_average $times $input $input 1.0 1e-6 200e-6 8 4
+} -returnCodes error -match glob -result {*too short*}
 
-test post-chain-inverted {an inverting chain is refused, not printed as a gain} -setup {
-    set folder [makeDirectory chain_inverted]
-    write_chain_record $folder -1e4 0.0
-} -body {
-    lassign [run_post_chain $folder] code result
-    list $code [regexp {gain_db =} $result]
-} -cleanup {
-    removeDirectory chain_inverted
-} -result {1 0}
+# SLICES
 
-test post-chain-garbled {a garbled record fails} -setup {
-    set folder [makeDirectory chain_garbled]
-    file copy [file join $cases garbled.dat] [file join $folder chain.dat]
-} -body {
-    lindex [run_post_chain $folder] 0
-} -cleanup {
-    removeDirectory chain_garbled
-} -result 1
+test slice-bracket {a window between samples keeps the samples around its ends} -body {
+    measure::slice {0 1 2 3 4 5} {10 11 12 13 14 15} 1.5 3.5
+} -result {{1 2 3 4} {11 12 13 14}}
 
-test post-chain-missing {a missing record fails} -setup {
-    set folder [makeDirectory chain_missing]
-} -body {
-    lindex [run_post_chain $folder] 0
-} -cleanup {
-    removeDirectory chain_missing
-} -result 1
+test value-at-interpolated {a value between samples is interpolated} -body {
+    list [measure::value_at {0 1 2} {0.0 1.0 4.0} 1.5] [measure::value_at {0 1 2} {0.0 1.0 4.0} 2]
+} -result {2.5 4.0}
+
+test value-at-outside {a time outside the record fails} -body {
+    measure::value_at {0 1 2} {0 1 4} 2.5
+} -returnCodes error -match glob -result {*outside the record*}
+
+test peak-to-peak-window {only the window counts, with its ends interpolated} -body {
+    # a spike of 5 at t = 1 lies outside [1.5, 3.5]
+    measure::peak_to_peak {0 1 2 3 4} {0 5 1 -1 0} 1.5 3.5
+} -result 4.0
+
+test peak-to-peak-outside {a window past the record fails} -body {
+    measure::peak_to_peak {0 1 2} {0 1 0} 1 3
+} -returnCodes error -match glob -result {*outside the record*}
 
 # FILES
 

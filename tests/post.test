@@ -2,6 +2,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
+set cases [file join $here cases]
 source [file join $here .. tcl measure.tcl]
 
 proc near {value expected tolerance} {
@@ -20,6 +21,121 @@ proc figure {output name} {
     if {![regexp "(?n)^$name = (\\S+)$" $output -> value]} { return "" }
     return $value
 }
+
+# Every value printed under a name, in order.
+proc figures {output name} {
+    set values {}
+    foreach {- value} [regexp -all -inline -line "^$name = (\\S+)$" $output] { lappend values $value }
+    return $values
+}
+
+# A run folder with ngspice's log of a run whose operating point came by gmin stepping.
+proc run_folder {name} {
+    set folder [makeDirectory $name]
+    file copy [file join $::cases ngspice_gmin.log] [file join $folder run.log]
+    return $folder
+}
+
+# CHAIN RECORD
+
+# Writes a chain record as the chain benches do: time, output, time, vd, time, ph1. The output is
+# gain times (vd + offset) behind a 4 mV peak-to-peak chopping ripple. The zero plateau ends at
+# zero_end, each step plateau lasts 13 periods, and a spike may set the output 30 mV above its
+# level for one sample.
+proc write_chain_record {folder gain offset {zero_end 2.6e-3} {period 200e-6} {spike_at -1}} {
+    set handle [open [file join $folder chain.dat] w]
+    set plateau [expr {13 * $period}]
+    set samples [expr {int(round(($zero_end + 2 * $plateau) / 0.5e-6)) + 2}]
+    for {set index 0} {$index <= $samples} {incr index} {
+        set time [expr {$index * 0.5e-6}]
+        set vd [expr {$time <= $zero_end ? 0.0 : ($time <= $zero_end + $plateau ? 40e-6 : -40e-6)}]
+        set phase [expr {fmod($time, $period) / $period}]
+        set clock [expr {$phase < 0.4995 ? 1.8 : 0.0}]
+        set output [expr {$gain * ($vd + $offset) + ($phase < 0.5 ? 2e-3 : -2e-3)}]
+        if {$index == int(round($spike_at / 0.5e-6))} { set output [expr {$gain * ($vd + $offset) + 30e-3}] }
+        puts $handle "$time $output $time $vd $time $clock"
+    }
+    close $handle
+}
+
+test post-chain-known {80 dB, 3 uV and the 4 mV ripple come back from a synthetic record} -setup {
+    set folder [run_folder chain_known]
+    write_chain_record $folder 1e4 3e-6
+} -body {
+    lassign [run_post post_chain.tcl $folder] code output
+    list $code [near [figure $output gain_db] 80.0 0.01] [near [figure $output offset_uv] 3.0 0.05] \
+        [near [figure $output ripple_pp_mv] 4.0 1e-6] [regexp -line {^operating points of analyses 1 and 2: found by gmin stepping$} $output]
+} -cleanup {
+    removeDirectory chain_known
+} -result {0 1 1 1 1}
+
+test post-chain-halved {a halved chain reads 6 dB low, not within the row} -setup {
+    set folder [run_folder chain_halved]
+    write_chain_record $folder 5e3 0.0
+} -body {
+    lassign [run_post post_chain.tcl $folder] code output
+    list $code [near [figure $output gain_db] 73.98 0.01]
+} -cleanup {
+    removeDirectory chain_halved
+} -result {0 1}
+
+test post-chain-ripple-window {the ripple window ends with the zero plateau of the record, not at 2.6 ms} -setup {
+    set folder [run_folder chain_late]
+    # The spike at 2.35 ms lies in 2.0 to 2.6 ms but before the last three periods, 2.4 to 3.0 ms.
+    write_chain_record $folder 1e4 0.0 3.0e-3 200e-6 2.35e-3
+} -body {
+    lassign [run_post post_chain.tcl $folder] code output
+    list $code [near [figure $output ripple_pp_mv] 4.0 1e-6]
+} -cleanup {
+    removeDirectory chain_late
+} -result {0 1}
+
+test post-chain-ripple-period {the ripple window is three of the record's own periods} -setup {
+    set folder [run_folder chain_slow]
+    # With a 250 us period the last three periods start at 2.25 ms, so the spike counts.
+    write_chain_record $folder 1e4 0.0 3.0e-3 250e-6 2.35e-3
+} -body {
+    lassign [run_post post_chain.tcl $folder] code output
+    list $code [near [figure $output ripple_pp_mv] 32.0 1e-6]
+} -cleanup {
+    removeDirectory chain_slow
+} -result {0 1}
+
+test post-chain-inverted {an inverting chain is refused, not printed as a gain} -setup {
+    set folder [run_folder chain_inverted]
+    write_chain_record $folder -1e4 0.0
+} -body {
+    lassign [run_post post_chain.tcl $folder] code output
+    list $code [regexp {gain_db =} $output]
+} -cleanup {
+    removeDirectory chain_inverted
+} -result {1 0}
+
+test post-chain-garbled {a garbled record fails} -setup {
+    set folder [run_folder chain_garbled]
+    file copy [file join $cases garbled.dat] [file join $folder chain.dat]
+} -body {
+    lindex [run_post post_chain.tcl $folder] 0
+} -cleanup {
+    removeDirectory chain_garbled
+} -result 1
+
+test post-chain-missing {a missing record fails} -setup {
+    set folder [run_folder chain_missing]
+} -body {
+    lindex [run_post post_chain.tcl $folder] 0
+} -cleanup {
+    removeDirectory chain_missing
+} -result 1
+
+test post-chain-no-log {a run without ngspice's log fails} -setup {
+    set folder [makeDirectory chain_no_log]
+    write_chain_record $folder 1e4 0.0
+} -body {
+    lindex [run_post post_chain.tcl $folder] 0
+} -cleanup {
+    removeDirectory chain_no_log
+} -result 1
 
 # AC RECORD
 
@@ -42,7 +158,7 @@ proc write_ac_record {folder} {
 }
 
 test post-ac-corners {stage bandwidths and the cascaded high-pass corner} -setup {
-    set folder [makeDirectory ac_run]
+    set folder [run_folder ac_run]
     write_ac_record $folder
 } -body {
     lassign [run_post post_ac.tcl $folder] code output
@@ -54,7 +170,7 @@ test post-ac-corners {stage bandwidths and the cascaded high-pass corner} -setup
 } -result {0 1 1 1 1}
 
 test post-ac-ragged {a record with a missing column fails} -setup {
-    set folder [makeDirectory ac_ragged]
+    set folder [run_folder ac_ragged]
     set handle [open [file join $folder ac.dat] w]
     puts $handle "1 0 1 0 1 0\n10 0 10 0 10"
     close $handle
@@ -90,7 +206,7 @@ proc write_loop_case {folder case unity pole} {
 }
 
 test post-loop-margins {each case gives its own margin, and they are not mixed up} -setup {
-    set folder [makeDirectory loop_run]
+    set folder [run_folder loop_run]
     # T = unity / (jf (1 + jf / pole)) after the halving by Zl / (Zs + Zl)
     write_loop_case $folder dm_high [expr {sqrt(2.0) * 1e6}] 1e6
     write_loop_case $folder dm_low 1e5 1e12
@@ -104,7 +220,7 @@ test post-loop-margins {each case gives its own margin, and they are not mixed u
 } -result {0 1 1 1}
 
 test post-loop-missing-case {a missing current record fails} -setup {
-    set folder [makeDirectory loop_missing]
+    set folder [run_folder loop_missing]
     write_loop_case $folder dm_high 1e6 1e6
     write_loop_case $folder dm_low 1e6 1e6
     write_loop_case $folder cm_high 1e6 1e6

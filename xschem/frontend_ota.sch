@@ -13,6 +13,7 @@ C {devices/iopin.sym} -400 -180 0 0 {name=p10 lab=senn}
 C {devices/iopin.sym} -400 -320 0 0 {name=p5 lab=vcm}
 C {devices/iopin.sym} -400 -310 0 0 {name=p11 lab=vesc}
 C {devices/iopin.sym} -400 -300 0 0 {name=p6 lab=ib}
+C {devices/iopin.sym} -400 -290 0 0 {name=p12 lab=tail}
 C {devices/iopin.sym} -400 -280 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} -400 -260 0 0 {name=p8 lab=vss}
 T {The lower devices of each stack run in triode, so a stack acts as one device of three times the length.} -400 -240 0 0 0.3 0.3 {}

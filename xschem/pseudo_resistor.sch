@@ -9,6 +9,7 @@ C {devices/iopin.sym} -400 -380 0 0 {name=p2 lab=b}
 C {devices/iopin.sym} -400 -360 0 0 {name=p3 lab=ga}
 C {devices/iopin.sym} -400 -300 0 0 {name=p6 lab=vcm}
 C {devices/iopin.sym} -400 -340 0 0 {name=p4 lab=nbias}
+C {devices/iopin.sym} -400 -280 0 0 {name=p7 lab=boost}
 C {devices/iopin.sym} -400 -320 0 0 {name=p5 lab=vss}
 T {ELEMENT} -400 -250 0 0 0.3 0.3 {}
 T {Back to back, each device with its well on its own source and its gate a replica's Vsg below it,
@@ -120,3 +121,14 @@ C {devices/lab_pin.sym} 420 720 0 1 {name=l77 sig_type=std_logic lab=gb}
 C {devices/lab_pin.sym} 380 750 0 0 {name=l78 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 420 780 0 1 {name=l79 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 750 0 1 {name=l80 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 800 750 0 0 {name=MBA W=0.42 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 820 720 0 1 {name=lMBA1 sig_type=std_logic lab=ga}
+C {devices/lab_pin.sym} 780 750 0 0 {name=lMBA2 sig_type=std_logic lab=boost}
+C {devices/lab_pin.sym} 820 780 0 1 {name=lMBA3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 820 750 0 1 {name=lMBA4 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 750 0 0 {name=MBB W=0.42 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1220 720 0 1 {name=lMBB1 sig_type=std_logic lab=gb}
+C {devices/lab_pin.sym} 1180 750 0 0 {name=lMBB2 sig_type=std_logic lab=boost}
+C {devices/lab_pin.sym} 1220 780 0 1 {name=lMBB3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1220 750 0 1 {name=lMBB4 sig_type=std_logic lab=vss}
+T {boost sinks, off at rest: the stage's recovery cell raises boost} 800 800 0 0 0.2 0.2 {}

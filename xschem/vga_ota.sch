@@ -12,6 +12,7 @@ C {devices/iopin.sym} -400 -200 0 0 {name=p9 lab=senp}
 C {devices/iopin.sym} -400 -180 0 0 {name=p10 lab=senn}
 C {devices/iopin.sym} -400 -160 0 0 {name=p11 lab=tapp}
 C {devices/iopin.sym} -400 -140 0 0 {name=p12 lab=tapn}
+C {devices/iopin.sym} -400 -240 0 0 {name=p13 lab=tail}
 C {devices/iopin.sym} -400 -320 0 0 {name=p5 lab=vcm}
 C {devices/iopin.sym} -400 -300 0 0 {name=p6 lab=ib}
 C {devices/iopin.sym} -400 -280 0 0 {name=p7 lab=vdd}

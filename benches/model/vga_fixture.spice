@@ -14,14 +14,11 @@ bvd vdn 0 v = v(stair) * v(square)
 * VGA
 * out of reset, loaded by the demodulator and the low-pass
 xbias ibias ife ivga vcm_fe vcm_vga prb supply 0 bias
-xvga inp inn vgop vgon range 0 vcm_vga ivga prb supply 0 vga
+xvga inp inn vgop vgon range 0 0 vcm_vga ivga prb supply 0 vga
 xdemod vgop vgon dmp dmn ph1 ph2 supply 0 demodulator
 xlowpass dmp dmn outp outn 0 lowpass
 cloadp outp 0 2p
 cloadn outn 0 2p
-
-.nodeset v(vgop)={0.45 * vdd} v(vgon)={0.45 * vdd}
-.nodeset v(xvga.xota.xp)={0.36 * vdd} v(xvga.xota.xn)={0.36 * vdd} v(xvga.xota.tail)={0.45 * vdd + 0.5} v(xvga.xota.nbias)={0.37 * vdd} v(xvga.xota.cmfb)={0.47 * vdd}
 
 .control
 set num_threads=1

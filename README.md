@@ -7,7 +7,15 @@ of 100 and a VGA with a gain of 100 or 10 amplify it, and a demodulator turns it
 behind a 1 kHz RC low-pass. The gain is 80 dB on the high range and 60 dB on the low range. The
 offset and 1/f noise of both OTAs stay at DC ahead of the demodulator and leave the chain as a
 5 kHz ripple, and their DC offsets see a gain of one behind the input capacitors. A power-up reset
-starts each OTA as a unity-gain buffer and releases the front end before the VGA.
+starts each OTA as a unity-gain buffer and releases the front end before the VGA. Each stage has a
+recovery cell of its own (fe_recover, vga_recover) that brings its virtual grounds back after an
+ordinary event: a slow supply ramp, phases that start late, a step of the bridge common mode, an
+overload or a range change. It watches the input pair's tail against a replica of the pair's
+fingers; when the tail leaves a window of about +-50 mV it closes that stage's reset switches
+until the tail is back (at most about 0.4 ms), and then runs the stage's DC elements boosted for
+a settle interval that fades over about 1 ms. At rest the windows are closed and the cells draw
+about 10 uA together; at DC the window reaches the reset switches only through a capacitor, so
+the operating point has no loop through them.
 
 ```
              ph1 ph2                                                    ph1 ph2
@@ -17,6 +25,7 @@ starts each OTA as a unity-gain buffer and releases the front end before the VGA
  inn --->|  chopper  |-->| Cin 10p --+  Cf 0.1p || pseudo-R |-->| Cin2 5p --+  Cf2 bank |-->|             |-->| 1 kHz   |--> outn
          +-----------+   +----------------------------------+   +------- range ---------+   +-------------+   +---------+
  ibias --> bias (mirrors, vcm dividers)      powerup_reset --> reset switches across Cf and Cf2
+                                            fe_recover, vga_recover --> each stage's own reset switches and DC elements
 ```
 
 ## Ports
@@ -157,9 +166,11 @@ two ranges' THD at full scale (80 uV and 0.8 mV peak) on a coherent record of 2^
 frontend (layout/frontend.tcl and layout/frontend_ota.tcl, drawn by Magic with the kit's device
 generators) is 261 um wide and about 414 um tall: 108,106 um2 by signoff's frontend.area_um2.
 From the top: the input chopper, the Cin and Cf unit arrays (common centroid inside a ring of
-dummy units), a row with the DC elements and the reset switches mirrored about the axis, and the
+dummy units), a row with the DC elements and the reset switches mirrored about the axis, the
 OTA below it, with its cross-quad input pair, matched loads and CMFB pair, second stage, Miller
-capacitors and common-mode sense resistors. The picture is drawn from the extracted GDS by
+capacitors and common-mode sense resistors, and at the bottom the recovery cell fe_recover
+(layout/fe_recover.tcl: a row of PMOS over a channel of metal2 tracks over a row of NMOS), whose
+tail input comes down from the OTA's axis. The picture is drawn from the extracted GDS by
 scripts/layout_picture.py (KLayout's Python module, $PYTHON_EXE).
 
 ## Use
