@@ -22,6 +22,16 @@ foreach run 1 2
     tran 1m 2 0 2m
   end
 
+  * levels 2 ms after the start, where a start from ngspice's transient fallback must already be
+  * back within 0.1 V of vcm
+  meas tran fe_p_2ms find v(xdut.xfe.vgp) at=2m
+  meas tran fe_n_2ms find v(xdut.xfe.vgn) at=2m
+  meas tran fe_cm_2ms find v(xdut.vcm_fe) at=2m
+  meas tran vga_p_2ms find v(xdut.xvga.vgp) at=2m
+  meas tran vga_n_2ms find v(xdut.xvga.vgn) at=2m
+  meas tran vga_cm_2ms find v(xdut.vcm_vga) at=2m
+  echo "levels_$start at 2 ms: fe_vgp=$&fe_p_2ms fe_vgn=$&fe_n_2ms vcm_fe=$&fe_cm_2ms vga_vgp=$&vga_p_2ms vga_vgn=$&vga_n_2ms vcm_vga=$&vga_cm_2ms"
+
   * levels at the end and half a second before
   meas tran fe_p find v(xdut.xfe.vgp) at=2
   meas tran fe_n find v(xdut.xfe.vgn) at=2

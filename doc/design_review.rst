@@ -189,7 +189,9 @@ on the design before the fixes below. Runs marked extracted simulate build/extra
        three versions the chain's operating point failed in ngspice at ss_cold and ff_hot (Design
        failures, "Operating point lost to the supply detector"), so the reset is the earlier one.
      - rows startup_slow_ramp (every corner) and startup_slow_ramp_low_supply (ff_hot at
-       1.62 V), missed and listed in signoff/pending.
+       1.62 V), then missed. Since the recovery cells re-arm each stage after the release, the
+       1 ms ramp is an event of the recover run at every corner and startup_slow_ramp_low_supply
+       is met (Review of the recovery).
    * - The operating point of the chain on the extracted front end failed gmin and source
        stepping, and ngspice's transient start left the front-end outputs at 5 mV and its virtual
        grounds at 0.35 V. hold_vg_mismatch read 0.446 V at tt, and 6 of 20 samples failed at
@@ -277,7 +279,10 @@ hold them there for seconds, or hours when cold. A rising step squeezes the tail
 falling one leaves the pair little drain-source voltage at ff_hot. The rows cm_step_up and
 cm_step_down run the cm_step bench at every corner. The rising step is met. The falling step misses
 at ff_hot (78.03 dB on the schematic, 77.78 dB with the front end extracted). The three attempts to
-mend it are under "Front end lost gain after a falling common-mode step" in Design failures.
+mend it are under "Front end lost gain after a falling common-mode step" in Design failures. With
+the recovery cells the front end's re-arm brings the virtual grounds back after either step, and
+both steps are events of the recover run at every corner; the row cm_step_down is folded into the
+recover rows, and cm_step_up stays.
 
 Review of the recovery
 ----------------------
@@ -389,9 +394,16 @@ Open points
   about 0.87 V at ss_cold. The rising 0.3 V step leaves it about 30 mV away. Taking the load bias
   from the tail through devices on the input gates, as in the VGA, was tried and does not fit,
   because the 0.99 V of the load-bias stack leaves those devices no headroom below the tail.
-- The power-up reset is timed by its own ramps, so a supply that ramps over 1 ms releases it while
-  the supply still rises (rows startup_slow_ramp and startup_slow_ramp_low_supply, pending). A
-  supply detector fixed it but cost the simulator its operating point; see Third review.
+- The power-up reset is still timed by its own ramps, so a supply that ramps over 1 ms releases it
+  while the supply still rises. The recovery cells now re-arm each stage after that release: the
+  1 ms ramp is an event of the recover run at every corner, and row startup_slow_ramp_low_supply
+  is met (see the README's results).
+- After a re-arm when slow and cold the front-end virtual grounds rest at the window's edge, 36 mV
+  to 55 mV from vcm_fe, because the reset switches barely conduct at vcm_fe there; the elements
+  then take them the rest of the way at their own pace.
+- A railed VGA output forward-biases the well of the output-side device of the VGA's reset
+  switches (its well is on the output), which pulls vcm_vga down by about 30 mV while the output
+  rails (scratch copies of the recover deck at tt). The VGA comes back once the rail ends.
 - The model's high-range gain reads 0.21 dB below its chopped transistor run at tt (model bench of
   the signoff run, front end extracted), against the 0.3 dB of model_gain. Each model stage is one
   pole at its -3 dB bandwidth, which loses about 2 % at the chopping edges, while the transistor

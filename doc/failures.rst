@@ -249,8 +249,10 @@ and 79.55 dB at ss_cold (extracted front end). Version 2 of
 the supply detector in the entry above held both resets below its trip (1.46 V to 1.47 V rising,
 1.37 V to 1.39 V falling at tt, ff 85 C and ss -40 C, from a scratch deck of the cell alone) and
 read 79.14 dB and 79.57 dB on the extracted front end, but it cost the operating point of half
-the runs. The rows startup_slow_ramp and startup_slow_ramp_low_supply stay, missed, in
-signoff/pending; the three versions are the three attempts.
+the runs. The rows startup_slow_ramp and startup_slow_ramp_low_supply stayed missed, with the
+three versions as the three attempts, until the recovery cells (entry "Chain out of its gain row
+after ordinary events") re-armed each stage after the release: startup_slow_ramp_low_supply is now
+met, and the 1 ms ramp at the three corners is an event of the recover run.
 
 Extracted front end too slow for CI
 -----------------------------------
