@@ -43,81 +43,129 @@ The subcircuit `verchop` (spice/verchop.spice) takes its ports in this order.
 
 ## Results
 
-Figures from the run of `.ci/run` on a clean clone of 2026-12-25 (`make test`:
+Figures from the run of `.ci/run` on a clean clone of 2026-12-26 at commit 11a0532 (`make test`:
 `signoff run signoff/verchop.toml`, then `signoff run signoff/frontend.toml`), with ngspice's gmin
-at 1e-14 S. In every verchop bench the front end is its extracted layout
-(build/extracted/frontend.spice, with the parallel fingers of each transistor merged into one
-instance by scripts/merge_parallel.tcl); the bias, VGA, demodulator, low-pass and power-up reset
-are schematics. signoff's table calls such a row "met on the schematic", since not every cell is
-drawn. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high) and ff_hot (1.98 V,
-85 C, res and cap low). Worst is the value over the row's corners and samples nearest its limit;
-the margin is its distance to that limit, negative where missed.
+at 1e-14 S and no `.nodeset` in any bench. In every verchop bench the front end is its extracted
+layout (build/extracted/frontend.spice, with the parallel fingers of each transistor merged into
+one instance by scripts/merge_parallel.tcl); the bias, VGA and its recovery cell, demodulator,
+low-pass and power-up reset are schematics. signoff's table calls such a row "met on the
+schematic", since not every cell is drawn. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C,
+res and cap high) and ff_hot (1.98 V, 85 C, res and cap low). Worst is the value over the row's
+corners and samples nearest its limit; the margin is its distance to that limit, negative where
+missed.
 
 | Row | Limit | Worst | Margin | Where | Front end |
 |---|---|---|---|---|---|
 | gain_high_typ, chopped gain, high range | 79 to 81 dB | 79.49 dB | 0.49 dB | tt | extracted |
 | gain_low_typ, chopped gain, low range | 59 to 61 dB | 59.68 dB | 0.68 dB | tt | extracted |
-| gain_high | 79 to 81 dB | 79.40 dB | 0.40 dB | ff_hot | extracted |
+| gain_high | 79 to 81 dB | 79.41 dB | 0.41 dB | ff_hot | extracted |
 | gain_low | 59 to 61 dB | 59.62 dB | 0.62 dB | ff_hot | extracted |
-| startup_high, gain from a supply ramp | 79 to 81 dB | 79.31 dB | 0.31 dB | ff_hot | extracted |
+| startup_high, gain from a supply ramp | 79 to 81 dB | 79.33 dB | 0.33 dB | ff_hot | extracted |
 | noise, 5 kHz, 1 kOhm bridge (.noise estimate) | at most 30 nV/rtHz | 19.79 nV/rtHz | 10.2 nV/rtHz | ff_hot | extracted |
 | noise_stretch | at most 20 nV/rtHz | 19.79 nV/rtHz | 0.21 nV/rtHz | ff_hot | extracted |
-| offset, mean +- 3 sigma, 20 samples | within +-15 uV | 0.29 uV | 14.7 uV | tt | extracted |
-| offset_stretch | within +-5 uV | 0.29 uV | 4.7 uV | tt | extracted |
-| pm_fe_high, pm_fe_low | at least 55 deg | 91.59, 91.31 deg | 36.3 deg | tt | extracted |
-| pm_vga_high | at least 55 deg | 90.52 deg | 35.5 deg | tt | extracted |
-| pm_vga_low | at least 55 deg | 86.35 deg | 31.3 deg | ff_hot | extracted |
-| pm_cm_fe | at least 55 deg | 60.40 deg | 5.4 deg | tt | extracted |
-| pm_cm_vga | at least 55 deg | 83.25 deg | 28.2 deg | ff_hot | extracted |
+| offset, mean +- 3 sigma, 20 samples | within +-15 uV | 0.28 uV | 14.7 uV | tt | extracted |
+| offset_stretch | within +-5 uV | 0.28 uV | 4.7 uV | tt | extracted |
+| pm_fe_high, pm_fe_low | at least 55 deg | 91.55, 91.31 deg | 36.3 deg | tt | extracted |
+| pm_vga_high | at least 55 deg | 90.50 deg | 35.5 deg | tt | extracted |
+| pm_vga_low | at least 55 deg | 86.35 deg | 31.4 deg | ff_hot | extracted |
+| pm_cm_fe | at least 55 deg | 60.55 deg | 5.6 deg | tt | extracted |
+| pm_cm_vga | at least 55 deg | 83.37 deg | 28.4 deg | ff_hot | extracted |
 | bw_fe, unchopped | at least 200 kHz | 262 kHz | 62 kHz | ff_hot | extracted |
 | bw_vga, unchopped | at least 200 kHz | 334 kHz | 134 kHz | ff_hot | extracted |
-| hp_hot, chain high-pass at 85 C | at most 250 Hz | 50.9 Hz | 199 Hz | ff_hot | extracted |
-| supply_current | at most 600 uA | 535 uA | 65 uA | tt | extracted |
+| hp_hot, chain high-pass at 85 C | at most 250 Hz | 52.5 Hz | 197 Hz | ff_hot | extracted |
+| supply_current | at most 600 uA | 547 uA | 53 uA | tt | extracted |
 | model_gain, model against its chopped transistor run | within +-0.3 dB | -0.21 dB | 0.09 dB | tt | model and extracted |
-| thd, full scale, worse range | at most -54 dB | -83.84 dB | 29.8 dB | ff_hot | model |
-| pm_fe_drawn (signoff/frontend.toml, `signoff sim` at each corner) | at least 55 deg | 91.33 deg | 36.3 deg | tt | extracted, Magic's own netlist |
+| thd, full scale, worse range | at most -54 dB | -83.93 dB | 29.9 dB | ff_hot | model |
+| pm_fe_drawn (signoff/frontend.toml, `signoff sim` at each corner) | at least 55 deg | 91.29 deg | 36.3 deg | tt | extracted, Magic's own netlist |
 
 The model rows compare the real-number model with the model bench's own chopped transistor run
-at each corner: model_gain reads -0.21 dB at tt, -0.06 dB at ss_cold and +0.09 dB at ff_hot, and
-THD at full scale reads -94.8 dB, -88.9 dB and -83.8 dB, the high range being the worse at every
-corner. Model and transistor run differ most at tt. The model's single-pole stages lose about 2 %
-(0.18 dB) of the unchopped gain to settling at the chopping edges, while at tt the transistor
-chain's chopped gain (79.49 dB) stands 0.03 dB above its unchopped .ac gain at 5 kHz (79.46 dB,
-bench ac), so the transistors lose less than their -3 dB bandwidths predict. The full datasheet with its curves is [doc/datasheet.md](doc/datasheet.md).
+at each corner: model_gain reads -0.21 dB at tt, -0.06 dB at ss_cold and +0.08 dB at ff_hot, and
+THD at full scale reads -94.5 dB, -88.7 dB and -83.9 dB, the high range being the worse at every
+corner. The model's single-pole stages lose about 2 % (0.18 dB) of the unchopped gain to settling
+at the chopping edges, which the transistors do not. The full datasheet with its curves is
+[doc/datasheet.md](doc/datasheet.md). In an earlier clean-clone run of this work (commit a68d64b)
+the model bench failed at every corner because its list of cells in signoff/verchop.toml lacked
+vga_recover; the list is mended.
+
+The supply current rose from 535 uA to 547 uA at tt with the two recovery cells (541 uA at
+ss_cold, 553 uA at ff_hot), within the 20 uA they may take. The front-end common-mode loop keeps
+60.55 deg at tt (60.40 deg before).
 
 The front-end layout passes DRC and LVS in signoff/frontend.toml, whose planted layout fault (a
 missing via from the DC elements to the virtual grounds) fails LVS as it should. In
-signoff/verchop.toml the planted range-switch fault fails gain_high_typ, and the planted slip of
+signoff/verchop.toml the planted range-switch fault fails gain_high_typ. The planted slip of
 the VGA's output current sources drawn at minimum length (tests/faults/vga_output_sources_length.patch)
-fails thd through the model, which reads -38.8 dB at ss_cold and -42.8 dB at ff_hot in a patched
-copy (`signoff sim` of the model bench, front end extracted). The noise row on
-the schematic with estimated wire loads (`make noise-schematic`, 2026-12-25, default gmin) reads
-16.96 nV/rtHz at tt, 14.28 at ss_cold and 19.64 at ff_hot; with the front end extracted it reads
-17.13, 14.45 and 19.78 (the run above).
+makes thd fail through the model at tt (-31.4 dB) and ss_cold (-38.8 dB), but in the patched copy
+the model bench at ff_hot lost its operating point to ngspice's transient start and gave no value,
+so signoff reads the item as an error rather than caught; it is listed in signoff/pending. The noise row on the schematic with estimated wire loads (`make
+noise-schematic`, 2026-12-25, default gmin, before the recovery cells) read 16.96 nV/rtHz at tt,
+14.28 at ss_cold and 19.64 at ff_hot; with the front end extracted the run above reads 17.13,
+14.45 and 19.79.
+
+### Recovery
+
+The recover bench (benches/recover.sp) is one chained chopped run a corner on range high with no
+nodesets and no operating point (it starts from zero at t = 0): the supply and the bridge ramp over
+1 ms with both phases held low until 2 ms, the bridge common mode at VDD/2 - 0.15 V; then the phases
+start, the bridge common mode steps up by 0.3 V over 50 us and back down, the input overloads at
+ten times full scale (800 uV) for 2 ms, and the range goes low and high again. Each event comes
+with -40 uV at the input and is followed by 2 ms of recovery and a pair of +-40 uV plateaus. From
+the run above:
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| recover_gain, each of five pairs on range high | 79 to 81 dB | 79.51 to 79.55 dB | 79.53 to 79.53 dB | 79.24 to 79.47 dB |
+| recover_gain_low, the pair on range low | 59 to 61 dB | 59.70 dB | 59.71 dB | 59.45 dB |
+| recover_vg, worst departure of a virtual ground from its vcm 2 ms after each event | at most 0.1 V | 0.086 V | 0.055 V | 0.110 V (missed) |
+
+recover_vg misses at ff_hot after the supply ramp: the VGA's virtual grounds sit 0.11 V above
+vcm_vga at 2 ms and at 4 ms. The VGA's window opened while the power-up reset held, and its re-arm
+pulse comes only from an edge of the window, so none followed the release; the front end has a
+pulse at that release and the VGA does not yet. The row is listed in signoff/pending. Its other
+17 departures are 0.017 V to 0.087 V. The bench also prints vga_dc_mv, the VGA output's DC over
+the last chopping period before each pair, which a re-arm during a chopped signal leaves behind
+(no row): 0.7 mV to 346 mV. The rows cm_step_down and startup_slow_ramp are folded into the recover
+rows, whose run holds both cases at every corner, so CI runs no separate bench for them;
+startup_slow_ramp_low_supply (1 ms ramp, ff_hot at 1.62 V, phases running) stays and is met.
+
+### Operating points
+
+No bench has a `.nodeset`. Each post script prints how ngspice reached each operating point of its
+run. In the run above every operating point of the chain, ac, noise, rectify and loop benches was
+found by gmin stepping or directly; a small-signal bench (ac, loop, noise, rectify) fails on a
+start from ngspice's transient fallback, and a chain bench accepts one only if its virtual grounds
+are within 0.1 V of vcm 2 ms after the start (the levels at 1 us, 2 ms and 7.75 ms are in each
+chain log). Hold samples 10 and 19 at ss_cold took the transient fallback for their start from the
+operating point; the hold bench prints each start's levels 2 ms in, where their front-end virtual
+grounds were 0.012 V and 0.040 V from vcm_fe and the VGA's within 0.013 V of vcm_vga, and
+hold_vg_mismatch reads 0.044 V over the 40 samples. The loop benches solve their range-low operating point first (Design
+failures, "Loop benches lost their operating point without nodesets").
+
+The chain benches print ripple_pp_mv, the output's peak-to-peak over the last three chopping
+periods of the zero plateau (2.0 ms to 2.6 ms), with no row yet, for the ripple-reduction loop that
+comes next. chain_high in the run above: 2.60 mV at tt, 2.20 mV at ss_cold, 4.40 mV at ff_hot,
+and 13.85 mV at worst over the 20 mismatch samples at tt (sample 19). None of the 20 samples
+started from the transient fallback.
 
 The project adds rows of its own, from the same run. Met: startup_mismatch (five samples at tt
 and at ss_cold, worst 79.44 dB), startup_cm_ends (79.55 dB), startup_fast_low_supply (ff_hot at
-1.62 V, 79.05 dB), cm_step_up (79.32 dB), hold_vg and hold_offset at every corner (0.017 V and
-4 uV), hold_vg_mismatch and hold_offset_mismatch over 20 samples at tt and at ss_cold (0.092 V at
-ss_cold, 8 mV inside the row, and 0.016 V), rectify_fe and rectify_vga (0.92 mV and 0.49 mV
-against 20 mV) and gain_high_mismatch (20 samples, 79.39 dB). Missed, and listed in
-signoff/pending with what was seen: cm_step_down (77.78 dB at ff_hot), startup_slow_ramp and
-startup_slow_ramp_low_supply (the reset lets go during a 1 ms supply ramp: 48.6 dB and 41.6 dB at
-ff_hot). doc/failures.rst and doc/design_review.rst give the attempts. Two of the 20 chain_high
-samples at tt found no operating point at this gmin and started from ngspice's transient
-fallback; their logs show the front-end virtual grounds at 0.35 V at 1 us and at 0.63 V to
-0.66 V by 7.75 ms, and they read 79.39 dB and 79.45 dB. In the hold bench the same samples 11 and
-14 found no operating point either, so their start "from the operating point" is that fallback;
-after 2 s both starts of each sample end within 1.3 mV of each other (departures 0.063 V and
-0.031 V), and sample 9's explicit op fell back while its transient found one by source stepping.
+1.62 V, 79.27 dB), cm_step_up (79.46 dB), startup_slow_ramp_low_supply (79.23 dB), hold_vg and
+hold_offset at every corner (0.017 V and 7 uV), hold_vg_mismatch and hold_offset_mismatch over 20
+samples at tt and at ss_cold (0.044 V and 0.018 V), rectify_fe and rectify_vga (0.92 mV and
+0.38 mV against 20 mV), gain_high_mismatch (20 samples, 79.48 dB), recover_gain and
+recover_gain_low. Missed, and listed in signoff/pending with what was seen: recover_vg.
+doc/failures.rst and doc/design_review.rst give the attempts.
 
 The offset figure is an estimate of the residual offset from mismatch alone; the layout's coupling
 of the phases into the virtual grounds is in the extraction, its mismatch is not.
 
-`.ci/run` on a clean clone (CI=true, an empty HOME) took 28 min 51 s on 8 cores in the last run,
-2026-12-25 (30 min 1 s in the run before), with the model bench and its planted fault at three corners each, and gave the same
-verchop figures as `make test` in the working tree, row by row. Before the model bench it took
-22 min to 26 min.
+`.ci/run` on a clean clone (CI=true, an empty HOME) of commit 11a0532 took 61 min 52 s on 8 cores,
+2026-12-26, over the 30-minute aim: the recover bench runs 15 to 25 minutes a corner, and signoff
+started it only after 36 minutes of other benches, although it is listed first. That run gave the
+figures above; it printed 173 passed and 1 failed, the failure being the planted THD fault that
+its patched copy could not judge at ff_hot, which is now listed in signoff/pending (so the same run
+would end SIGNOFF OPEN). No clean-clone run was made after that listing. The run before, of commit
+a68d64b, took 55 min 26 s and failed on the model bench's missing cell.
 
 ## Model
 
@@ -164,7 +212,8 @@ two ranges' THD at full scale (80 uV and 0.8 mV peak) on a coherent record of 2^
 ![front end](doc/frontend_layout.png)
 
 frontend (layout/frontend.tcl and layout/frontend_ota.tcl, drawn by Magic with the kit's device
-generators) is 261 um wide and about 414 um tall: 108,106 um2 by signoff's frontend.area_um2.
+generators) is 261 um wide and about 473 um tall: 123,420 um2 by signoff's frontend.area_um2 (the
+clean-clone run above; 108,106 um2 before the recovery cell).
 From the top: the input chopper, the Cin and Cf unit arrays (common centroid inside a ring of
 dummy units), a row with the DC elements and the reset switches mirrored about the axis, the
 OTA below it, with its cross-quad input pair, matched loads and CMFB pair, second stage, Miller
@@ -182,7 +231,8 @@ make test     # measurement tests, then signoff run on signoff/verchop.toml and 
 
 `make core` draws the front end with Magic in batch (the kit's magicrc) into build/layout, runs
 `signoff extract`, and writes the merged-finger netlist that the chain benches simulate.
-`make corners` runs every bench at every corner, `make mc SEEDS=20` draws the residual offset over
+`make corners` runs every bench at every corner (the recover bench takes 15 to 25 minutes a
+corner), `make mc SEEDS=20` draws the residual offset over
 fixed mismatch seeds, and `make noise-schematic` gives the noise row on the schematic with the
 estimated wire loads. `make netlist` writes the leaf netlists into build/xschem, and `make caps`
 types out the capacitor arrays again.
