@@ -6,7 +6,7 @@ xota vgp vgn outp outn outp outn tapp tapn tail vcm ib vdd vss vga_ota
 * The reset switches close on the power-up reset, and for a pulse each time the pair's tail
 * leaves its window, until it is back. After each re-arm and each range edge, boost runs the DC
 * elements hard for about 0.6 ms and then fades, so that Cf2 settles to the mean of the chopped
-* signal. While the front end re-arms (rec) and for about 0.4 ms after, this stage neither re-arms
+* signal. While the front end re-arms (rec) and for about 0.3 ms after, this stage neither re-arms
 * nor boosts: either would store the front end's excursion as output DC.
 xrecover tail rst rec range reset boost vcm ib vdd vss vga_recover
 .ends vga

@@ -138,7 +138,7 @@ C {devices/lab_pin.sym} 1980 1100 0 0 {name=l82 sig_type=std_logic lab=inside}
 C {devices/lab_pin.sym} 2020 1130 0 0 {name=l83 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2020 1100 0 0 {name=l84 sig_type=std_logic lab=vss}
 T {RESET LINE} -400 1250 0 0 0.3 0.3 {}
-T {The stage reset is the power-up reset, or a pulse of about 25 us each time the window opens or the power-up reset lets go with the window open. While the pulse lasts the stage is a buffer at vcm and its tail comes back into the window, so a window that opens again (a slow common-mode ramp) gives another pulse. The window reaches the reset only through CK, so at DC the reset is the power-up reset alone and the operating point has no loop through the switches. Each NOR node is driven to its resting level by an open device.} -400 1275 0 0 0.2 0.2 {}
+T {The stage reset is the power-up reset, or a pulse each time the window opens or the power-up reset lets go with the window open. The pulse lasts until the window closes, at most about 0.4 ms. While it lasts the stage is a buffer at vcm and its tail comes back into the window, so a window that opens again (a slow common-mode ramp) gives another pulse. The window reaches the reset only through CK, so at DC the reset is the power-up reset alone and the operating point has no loop through the switches. Each NOR node is driven to its resting level by an open device.} -400 1275 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1350 0 0 {name=MSQ W=1 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 1320 0 0 {name=l85 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 1350 0 0 {name=l86 sig_type=std_logic lab=por}

@@ -407,7 +407,7 @@ C {devices/lab_pin.sym} 860 2230 0 1 {name=lkl5 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 860 2200 0 1 {name=lkl6 sig_type=std_logic lab=vss}
 T {one discharge unit, about 5 nA: a pulse of up to about 0.2 ms, which ends sooner when the window closes and takes kick down with it} 820 2250 0 0 0.2 0.2 {}
 T {FRONT-END EVENTS} -400 2380 0 0 0.3 0.3 {}
-T {While the front end re-arms (rec) and for about 0.4 ms after, busy holds both kick nodes at vss: the front end's output then still moves, and a re-arm here would store that excursion as output DC. Unlike a boost, the clamp moves no charge.} -400 2410 0 0 0.2 0.2 {}
+T {While the front end re-arms (rec) and for about 0.3 ms after, busy holds both kick nodes at vss: the front end's output then still moves, and a re-arm here would store that excursion as output DC. Unlike a boost, the clamp moves no charge.} -400 2410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2500 0 0 {name=MNB1 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 2470 0 1 {name=lMNB1_d sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 2500 0 0 {name=lMNB1_g sig_type=std_logic lab=rec}
@@ -435,4 +435,4 @@ T {clamp, low side} 1180 2550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 320 2500 0 0 {name=CB model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 320 2470 0 0 {name=lcb1 sig_type=std_logic lab=busy}
 C {devices/lab_pin.sym} 320 2530 0 0 {name=lcb2 sig_type=std_logic lab=vss}
-T {1.9 pF: holds busy for about 0.4 ms} 300 2550 0 0 0.2 0.2 {}
+T {1.9 pF: holds busy for about 0.3 ms (scratch recover deck at tt)} 300 2550 0 0 0.2 0.2 {}
