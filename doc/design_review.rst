@@ -371,6 +371,11 @@ bench at tt, ss_cold and ff_hot of the signoff run in the README.
      - Every gate fed from a slow node is starved by a mirror of a few tenths of a microampere, or
        has inputs that rest at a rail.
      - supply_current at every corner.
+   * - A front-end re-arm while the phases run (supply ramp over 1 ms, common-mode step) leaves
+       output DC that saturates the VGA, whose window sees only common mode.
+     - serious
+     - None yet; start-up needs a ramp within 1 ms.
+     - No run.
 
 Cases the reviewer worked through and found safe: a slow common-mode ramp; a window that cannot act
 at low supply, where the power-up reset holds; phases that start late; the falling 0.3 V step; the

@@ -417,13 +417,22 @@ The subcircuit `verchop` takes its ports in this order.
 | ph1, ph2 | input | Non-overlapping 5 kHz phases, rail to rail. ph1 passes inp to the positive side |
 | range | input | Static. High selects 80 dB, low selects 60 dB |
 | ibias | input | 10 uA reference current into the pin |
-| vdd, vss | supply | @SUPPLY_RANGE@ |
+| vdd, vss | supply | @SUPPLY_RANGE@, rising from 0 V to VDD within 1 ms at start-up |
 
 ## Operating conditions
 
 The supply range is @SUPPLY_RANGE@ and the temperature range is @TEMPERATURE_RANGE@. Full scale is
 80 uV peak on the high range and 0.8 mV peak on the low range, which gives 0.8 V differential at
-the output. Gain and offset are untrimmed. We characterize the chain at these corners:
+the output. Gain and offset are untrimmed. At start-up the supply rises from 0 V to VDD within
+1 ms. The verchop run shows start-up from a 1 ms ramp, front end extracted, in two cases of the
+project that the table below does not list: the recover bench at tt, ss_cold and ff_hot, with the
+phases held low until 1 ms after the ramp, and the startup bench's row
+startup_slow_ramp_low_supply, with the phases running, at ff_hot and 1.62 V. A slower ramp can
+fail, and so does a 1 ms ramp when fast and cold at 1.98 V: a front-end re-arm while the phases
+run leaves the AC-coupled VGA saturated after the ramp, and the chain reads far below its gain
+until the VGA's DC elements drain the charge.
+
+We characterize the chain at these corners:
 
 @CORNERS@
 
@@ -446,10 +455,15 @@ Some rows need a word:
 
 - The chopped gain is taken from +40 uV, -40 uV and zero DC inputs, with the output averaged over
   eight chopping periods after settling.
+- startup_high takes the supply and the bridge from 0 V to VDD in a 20 us ramp, with the phases and
+  ibias running from the start.
 - ngspice has no periodic noise analysis, so the noise is an estimate from .noise of the unchopped
   chain with a 1 kOhm bridge, referred to the input at 5 kHz.
 - The residual offset row gives mean - 3 sigma to mean + 3 sigma over its mismatch samples.
 - The high-pass corner is taken at 85 C with each corner's process and supply.
+- The THD row is the model's one nonlinearity, fitted at the VGA output to the VGA's transfer on
+  transistors. It is not the chain's distortion on transistors, which no run of the project
+  measures.
 - The specification holds the typical gain rows and the supply current at tt alone.
 - The status is signoff's, from the same run.
 

@@ -9,11 +9,11 @@ offset and 1/f noise of both OTAs stay at DC ahead of the demodulator and leave 
 5 kHz ripple, and their DC offsets see a gain of one behind the input capacitors. A power-up reset
 starts each OTA as a unity-gain buffer and releases the front end before the VGA. Each stage has a
 recovery cell of its own (fe_recover, vga_recover) that brings its virtual grounds back after an
-ordinary event: a slow supply ramp, phases that start late, a step of the bridge common mode, an
-overload or a range change. It watches the input pair's tail against a replica of the pair's
-fingers; when the tail leaves a window of about +-50 mV it closes that stage's reset switches
-until the tail is back (at most about 0.4 ms), and then runs the stage's DC elements boosted for
-a settle interval that fades over about 1 ms. At rest the windows are closed and the cells draw
+ordinary event: phases that start late, a step of the bridge common mode, an overload or a range
+change. It watches the input pair's tail against a replica of the pair's fingers; when the tail
+leaves a window of about +-50 mV it closes that stage's reset switches until the tail is back (at
+most about 0.4 ms), and then runs the stage's DC elements boosted for a settle interval that fades
+over about 1 ms. At rest the windows are closed and the cells draw
 about 10 uA together; at DC the window reaches the reset switches only through a capacitor, so
 the operating point has no loop through them.
 
@@ -39,7 +39,12 @@ The subcircuit `verchop` (spice/verchop.spice) takes its ports in this order.
 | ph1, ph2 | input | Non-overlapping 5 kHz phases, rail to rail. ph1 passes inp to the positive side |
 | range | input | Static. High selects 80 dB, low selects 60 dB |
 | ibias | input | 10 uA reference current into the pin |
-| vdd, vss | supply | 1.62 V to 1.98 V |
+| vdd, vss | supply | 1.62 V to 1.98 V, rising from 0 V to VDD within 1 ms at start-up |
+
+Start-up is shown for a 1 ms ramp by the recover run at tt, ss_cold and ff_hot, with the phases
+held low until 1 ms after it (Recovery), and with the phases running by
+startup_slow_ramp_low_supply at ff_hot and 1.62 V. A slower ramp can fail, and so does a 1 ms ramp
+when fast and cold at 1.98 V, because the VGA is left saturated after the ramp (Recovery).
 
 ## Results
 
@@ -60,7 +65,7 @@ missed.
 | gain_low_typ, chopped gain, low range | 59 to 61 dB | 59.68 dB | 0.68 dB | tt | extracted |
 | gain_high | 79 to 81 dB | 79.41 dB | 0.41 dB | ff_hot | extracted |
 | gain_low | 59 to 61 dB | 59.62 dB | 0.62 dB | ff_hot | extracted |
-| startup_high, gain from a supply ramp | 79 to 81 dB | 79.33 dB | 0.33 dB | ff_hot | extracted |
+| startup_high, gain from a 20 us supply ramp | 79 to 81 dB | 79.33 dB | 0.33 dB | ff_hot | extracted |
 | noise, 5 kHz, 1 kOhm bridge (.noise estimate) | at most 30 nV/rtHz | 19.79 nV/rtHz | 10.2 nV/rtHz | ff_hot | extracted |
 | noise_stretch | at most 20 nV/rtHz | 19.79 nV/rtHz | 0.21 nV/rtHz | ff_hot | extracted |
 | offset, mean +- 3 sigma, 20 samples | within +-15 uV | 0.28 uV | 14.7 uV | tt | extracted |
@@ -75,7 +80,7 @@ missed.
 | hp_hot, chain high-pass at 85 C | at most 250 Hz | 52.5 Hz | 197 Hz | ff_hot | extracted |
 | supply_current | at most 600 uA | 547 uA | 53 uA | tt | extracted |
 | model_gain, model against its chopped transistor run | within +-0.3 dB | -0.21 dB | 0.09 dB | tt | model and extracted |
-| thd, full scale, worse range | at most -54 dB | -83.93 dB | 29.9 dB | ff_hot | model |
+| thd, full scale, worse range: the model's VGA-output nonlinearity alone, not the chain's distortion on transistors, which no run measures | at most -54 dB | -83.93 dB | 29.9 dB | ff_hot | model |
 | pm_fe_drawn (signoff/frontend.toml, `signoff sim` at each corner) | at least 55 deg | 91.29 deg | 36.3 deg | tt | extracted, Magic's own netlist |
 
 The model rows compare the real-number model with the model bench's own chopped transistor run
@@ -127,6 +132,13 @@ the last chopping period before each pair, which a re-arm during a chopped signa
 (no row): 0.7 mV to 346 mV. The rows cm_step_down and startup_slow_ramp are folded into the recover
 rows, whose run holds both cases at every corner, so CI runs no separate bench for them;
 startup_slow_ramp_low_supply (1 ms ramp, ff_hot at 1.62 V, phases running) stays and is met.
+
+recover_gain holds for this sequence and its timing. A front-end re-arm while the phases run,
+after a common-mode step or a supply ramp, leaves a decaying DC at the front end's output whose
+size depends on where the re-arm falls in the chopped signal, and the AC-coupled VGA can multiply
+it into saturation. The VGA's window watches only its tail, which is common mode, and its re-arm
+is held off while the front end re-arms, so the chain then reads far below its gain until the
+VGA's DC elements drain the charge.
 
 ### Operating points
 
