@@ -171,13 +171,14 @@ doc/failures.rst and doc/design_review.rst give the attempts.
 The offset figure is an estimate of the residual offset from mismatch alone; the layout's coupling
 of the phases into the virtual grounds is in the extraction, its mismatch is not.
 
-`.ci/run` on a clean clone (CI=true, an empty HOME) of commit 11a0532 took 61 min 52 s on 8 cores,
-2026-12-26, over the 30-minute aim: the recover bench runs 15 to 25 minutes a corner, and signoff
-started it only after 36 minutes of other benches, although it is listed first. That run gave the
-figures above; it printed 173 passed and 1 failed, the failure being the planted THD fault that
-its patched copy could not judge at ff_hot, which is now listed in signoff/pending (so the same run
-would end SIGNOFF OPEN). No clean-clone run was made after that listing. The run before, of commit
-a68d64b, took 55 min 26 s and failed on the model bench's missing cell.
+`.ci/run` on a clean clone (CI=true, an empty HOME) of commit f3d229d, which differs from 11a0532
+in documents and comments alone, took 30 min 0 s on 8 cores, 2026-12-26, and printed 174 passed
+and 0 failed: SIGNOFF OPEN for signoff/verchop.toml on its two items in signoff/pending
+(recover_vg, and the planted THD fault that its patched copy could not judge at ff_hot) and
+SIGNOFF PASS for signoff/frontend.toml. Every figure of the tables above, the recover table and
+ripple_pp_mv came out as in the run of 11a0532, read from its values.csv and bench logs. signoff
+started the recover bench 17 minutes in, and it took 6 to 9 minutes a corner; in the run of
+11a0532 (61 min 52 s) it started after 36 minutes and took 15 to 25.
 
 ## Model
 
@@ -243,7 +244,7 @@ make test     # measurement tests, then signoff run on signoff/verchop.toml and 
 
 `make core` draws the front end with Magic in batch (the kit's magicrc) into build/layout, runs
 `signoff extract`, and writes the merged-finger netlist that the chain benches simulate.
-`make corners` runs every bench at every corner (the recover bench takes 15 to 25 minutes a
+`make corners` runs every bench at every corner (the recover bench takes 6 to 25 minutes a
 corner), `make mc SEEDS=20` draws the residual offset over
 fixed mismatch seeds, and `make noise-schematic` gives the noise row on the schematic with the
 estimated wire loads. `make netlist` writes the leaf netlists into build/xschem, and `make caps`
