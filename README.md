@@ -13,9 +13,9 @@ ordinary event: phases that start late, a step of the bridge common mode, an ove
 change. It watches the input pair's tail against a replica of the pair's fingers; when the tail
 leaves a window of about +-50 mV it closes that stage's reset switches until the tail is back (at
 most about 0.4 ms), and then runs the stage's DC elements boosted for a settle interval that fades
-over about 1 ms. At rest the windows are closed and the cells draw
-about 10 uA together; at DC the window reaches the reset switches only through a capacitor, so
-the operating point has no loop through them.
+over about 1 ms. At rest the windows are closed and the cells draw about 10 uA together; at DC the
+window reaches the reset switches only through a capacitor, so the operating point has no loop
+through them.
 
 ```
              ph1 ph2                                                    ph1 ph2
@@ -130,8 +130,10 @@ pulse at that release and the VGA does not yet. The row is listed in signoff/pen
 17 departures are 0.017 V to 0.087 V. The bench also prints vga_dc_mv, the VGA output's DC over
 the last chopping period before each pair, which a re-arm during a chopped signal leaves behind
 (no row): 0.7 mV to 346 mV. The rows cm_step_down and startup_slow_ramp are folded into the recover
-rows, whose run holds both cases at every corner, so CI runs no separate bench for them;
-startup_slow_ramp_low_supply (1 ms ramp, ff_hot at 1.62 V, phases running) stays and is met.
+rows, so CI runs no separate bench for them: the recover run holds the falling step at every
+corner, and the 1 ms ramp with the phases held low until 1 ms after it, where startup_slow_ramp
+ran them from the start. startup_slow_ramp_low_supply (1 ms ramp, ff_hot at 1.62 V, phases
+running) stays and is met.
 
 recover_gain holds for this sequence and its timing. A front-end re-arm while the phases run,
 after a common-mode step or a supply ramp, leaves a decaying DC at the front end's output whose
@@ -244,8 +246,8 @@ make test     # measurement tests, then signoff run on signoff/verchop.toml and 
 
 `make core` draws the front end with Magic in batch (the kit's magicrc) into build/layout, runs
 `signoff extract`, and writes the merged-finger netlist that the chain benches simulate.
-`make corners` runs every bench at every corner (the recover bench takes 6 to 25 minutes a
-corner), `make mc SEEDS=20` draws the residual offset over
+`make corners` runs every bench at every corner (the recover bench took 6 to 25 minutes a
+corner in the clean-clone runs under Results), `make mc SEEDS=20` draws the residual offset over
 fixed mismatch seeds, and `make noise-schematic` gives the noise row on the schematic with the
 estimated wire loads. `make netlist` writes the leaf netlists into build/xschem, and `make caps`
 types out the capacitor arrays again.
